@@ -1,0 +1,165 @@
+// ---------------------------------------------------------------------------
+// place.cpp: z3 placement of units in rows
+// ---------------------------------------------------------------------------
+#include "place/place.hpp"
+
+#include <algorithm>
+#include <set>
+
+#include <fmt/format.h>
+#include <z3++.h>
+
+namespace efsteer {
+
+namespace {
+
+Coord margin_of(const Unit& unit, const Template& frame) {
+    return unit.pmos ? frame.pmos_margin : frame.nmos_margin;
+}
+
+// Rows that a unit occupies: resistors stand across the NMOS rows.
+std::vector<std::string> rows_of(const Unit& unit) {
+    if (unit.resistor) return {"tail", "lower", "upper"};
+    return {unit.row};
+}
+
+std::vector<std::string> nets_of(const Unit& unit) {
+    if (unit.resistor) return {unit.source, unit.drain};
+    return {unit.gate, unit.source, unit.drain};
+}
+
+}  // namespace
+
+Placement place(const std::string& cell, const std::vector<Unit>& units,
+                const std::vector<std::vector<std::string>>& pairs, const Rules& rules, const Template& frame,
+                const PlaceOptions& options) {
+    Coord grid = rules.grid();
+    for (const auto& unit : units)
+        if (unit.width % grid || unit.share % grid)
+            throw PlaceError(fmt::format("{}: unit {} is off the {} nm grid", cell, unit.name, grid));
+
+    z3::context context;
+    z3::optimize solver(context);
+    z3::params params(context);
+    params.set("rlimit", options.rlimit);
+    solver.set(params);
+
+    auto value = [&](Coord nm) { return context.int_val(static_cast<int64_t>(nm / grid)); };
+    z3::expr sites = context.int_const("sites");
+    z3::expr width = sites * value(frame.site);
+    solver.add(sites >= 1 && sites <= options.max_sites);
+
+    // unit positions
+    std::map<std::string, z3::expr> x;
+    for (const auto& unit : units) {
+        z3::expr position = context.int_const(unit.name.c_str());
+        x.emplace(unit.name, position);
+        Coord margin = margin_of(unit, frame);
+        solver.add(position >= value(margin));
+        solver.add(position + value(unit.width) + value(margin) <= width);
+    }
+
+    // no overlap; Act.b between separate diffusions, or a shared column
+    Coord spacing = rules.nm("Act.b");
+    for (std::size_t i = 0; i < units.size(); ++i)
+        for (std::size_t j = i + 1; j < units.size(); ++j) {
+            const Unit& a = units[i];
+            const Unit& b = units[j];
+            auto rows_a = rows_of(a), rows_b = rows_of(b);
+            bool common = std::any_of(rows_a.begin(), rows_a.end(), [&](const std::string& row) {
+                return std::find(rows_b.begin(), rows_b.end(), row) != rows_b.end();
+            });
+            if (!common) continue;
+            const z3::expr& xa = x.at(a.name);
+            const z3::expr& xb = x.at(b.name);
+            z3::expr apart = (xb >= xa + value(a.width + spacing)) || (xa >= xb + value(b.width + spacing));
+            if (may_merge(a, b, rules)) apart = apart || (xb == xa + value(a.width - a.share));
+            if (may_merge(b, a, rules)) apart = apart || (xa == xb + value(b.width - b.share));
+            solver.add(apart);
+        }
+
+    // mirrored pairs and common centroid
+    auto units_of = [&](const std::string& device) {
+        std::vector<const Unit*> found;
+        for (const auto& unit : units)
+            if (unit.device == device) found.push_back(&unit);
+        if (found.empty()) throw PlaceError(fmt::format("{}: pair names unknown device {}", cell, device));
+        return found;
+    };
+    for (const auto& pair : pairs) {
+        if (pair.size() != 2) throw PlaceError(fmt::format("{}: a pair must name two devices", cell));
+        auto first = units_of(pair[0]), second = units_of(pair[1]);
+        if (first.size() != second.size() || first.size() > 2)
+            throw PlaceError(fmt::format("{}: pair {} {} must have one or two units each", cell, pair[0], pair[1]));
+        if (first.size() == 1) {
+            solver.add(2 * x.at(first[0]->name) + value(first[0]->width) + 2 * x.at(second[0]->name) +
+                           value(second[0]->width) == 2 * width);
+        } else {
+            for (const auto& halves : {first, second})
+                solver.add(x.at(halves[0]->name) + x.at(halves[1]->name) + value(halves[0]->width) == width);
+        }
+    }
+
+    // row spans
+    std::set<std::string> row_names;
+    for (const auto& unit : units)
+        for (const auto& row : rows_of(unit)) row_names.insert(row);
+    z3::expr span_sum = context.int_val(0);
+    for (const auto& row : row_names) {
+        z3::expr left  = context.int_const(("left_" + row).c_str());
+        z3::expr right = context.int_const(("right_" + row).c_str());
+        for (const auto& unit : units) {
+            auto rows = rows_of(unit);
+            if (std::find(rows.begin(), rows.end(), row) == rows.end()) continue;
+            solver.add(left <= x.at(unit.name));
+            solver.add(right >= x.at(unit.name) + value(unit.width));
+        }
+        span_sum = span_sum + (right - left);
+    }
+
+    // half perimeter over unit centres, in doubled units
+    std::set<std::string> nets;
+    for (const auto& unit : units)
+        for (const auto& net : nets_of(unit))
+            if (net != "VDD" && net != "VSS") nets.insert(net);
+    z3::expr wire_sum = context.int_val(0);
+    for (const auto& net : nets) {
+        z3::expr low  = context.int_const(("low_" + net).c_str());
+        z3::expr high = context.int_const(("high_" + net).c_str());
+        for (const auto& unit : units) {
+            auto unit_nets = nets_of(unit);
+            if (std::find(unit_nets.begin(), unit_nets.end(), net) == unit_nets.end()) continue;
+            z3::expr centre = 2 * x.at(unit.name) + value(unit.width);
+            solver.add(low <= centre && high >= centre);
+        }
+        wire_sum = wire_sum + (high - low);
+    }
+
+    solver.minimize(sites);
+    solver.minimize(span_sum);
+    solver.minimize(wire_sum);
+
+    z3::check_result result = solver.check();
+    auto statistics         = solver.statistics();
+    unsigned long long used = 0;
+    for (unsigned i = 0; i < statistics.size(); ++i)
+        if (statistics.key(i) == "rlimit count")
+            used = statistics.is_uint(i) ? statistics.uint_value(i) : static_cast<unsigned long long>(statistics.double_value(i));
+    if (result == z3::unsat) throw PlaceError(fmt::format("{}: placement is unsat", cell));
+    if (result == z3::unknown)
+        throw PlaceError(fmt::format("{}: placement undecided ({}) after rlimit {}", cell,
+                                     Z3_optimize_get_reason_unknown(context, solver), options.rlimit));
+
+    z3::model model = solver.get_model();
+    auto read       = [&](const z3::expr& e) { return model.eval(e, true).get_numeral_int64() * grid; };
+    Placement placement;
+    for (const auto& unit : units) placement.x[unit.name] = read(x.at(unit.name));
+    placement.sites       = static_cast<int>(model.eval(sites, true).get_numeral_int64());
+    placement.width       = placement.sites * frame.site;
+    placement.row_span    = read(span_sum);
+    placement.wirelength  = read(wire_sum) / 2;
+    placement.rlimit_used = used;
+    return placement;
+}
+
+}  // namespace efsteer

@@ -1,0 +1,42 @@
+// ---------------------------------------------------------------------------
+// route.hpp: z3 track assignment inside a cell
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "device/mos.hpp"
+
+namespace efsteer {
+
+struct RouteOptions {
+    unsigned rlimit = 100000000;  // z3 resource count, never a time
+};
+
+// A signal port drawn as a Metal2 pin on a Metal2 track.
+struct PinRequest {
+    std::string net;
+    std::string direction;  // INPUT, OUTPUT
+};
+
+struct Routing {
+    std::map<std::string, int> track;     // Metal3 trunk track of each net
+    std::map<std::string, int> pin_column;
+    unsigned long long rlimit_used = 0;
+    Coord wirelength = 0;
+};
+
+struct RouteError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Merges terminals that the Metal1 of merged units already joins.
+std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals);
+
+// Routes TERMINALS in a cell of WIDTH and draws stubs, vias, trunks and pins into CELL.
+Routing route(const std::string& cell_name, const std::vector<Terminal>& terminals, const std::vector<PinRequest>& pins,
+              Coord width, const Rules& rules, const Template& frame, const RouteOptions& options, CellLayout& cell);
+
+}  // namespace efsteer
