@@ -116,9 +116,11 @@ bool may_merge(const Unit& left, const Unit& right, const Rules& rules) {
     return left.finger == right.finger && left.length == right.length;
 }
 
+std::vector<Terminal> draw_resistor(const Unit& unit, Coord x, const Rules& rules, const Template& frame, CellLayout& cell);
+
 std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, const Template& frame, CellLayout& cell) {
+    if (unit.resistor) return draw_resistor(unit, x, rules, frame, cell);
     std::vector<Terminal> terminals;
-    if (unit.resistor) throw std::runtime_error(fmt::format("{}: resistors are drawn by draw_resistor", unit.name));
 
     const Row& row = frame.row(unit.row);
     Span active    = active_span(unit, row);
@@ -228,7 +230,56 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
 
 Unit rhigh_unit(const std::string& device, Coord width, Coord length, const std::string& end1, const std::string& end2,
                 const Rules& rules, const Template& frame) {
-    throw std::runtime_error(fmt::format("{}: rhigh drawing is not available yet", device));
+    if (width < rules.nm("Rhi.a"))
+        throw std::runtime_error(fmt::format("{}: rhigh width {} nm is below Rhi.a", device, width));
+    Unit unit;
+    unit.name     = device;
+    unit.device   = device;
+    unit.row      = "res";
+    unit.resistor = true;
+    unit.finger   = width;
+    unit.length   = length;
+    unit.source   = end1;
+    unit.drain    = end2;
+    unit.width    = width + 2 * rules.nm("Sal.c");
+
+    // the body stands between the ring's pSD and the NWell
+    Coord head = rules.nm("Cnt.d") + rules.nm("Cnt.a") + rules.nm("Rhi.d");
+    Coord base = frame.ring_width / 2 + frame.ring_psd + rules.nm("pSD.b") + rules.nm("Rhi.c");
+    Coord top  = base + 2 * head + length + rules.nm("Rhi.c");
+    if (top > frame.nwell0)
+        throw std::runtime_error(fmt::format("{}: an rhigh body of {:.3f} um does not fit below the NWell (at most {:.3f} um)",
+                                             device, to_um(length), to_um(frame.nwell0 - base - 2 * head - rules.nm("Rhi.c"))));
+    return unit;
+}
+
+std::vector<Terminal> draw_resistor(const Unit& unit, Coord x, const Rules& rules, const Template& frame, CellLayout& cell) {
+    Coord contact = rules.nm("Cnt.a"), endcap = rules.nm("M1.c1"), grid = rules.grid();
+    Coord head    = rules.nm("Cnt.d") + contact + rules.nm("Rhi.d");
+    Coord base    = frame.ring_width / 2 + frame.ring_psd + rules.nm("pSD.b") + rules.nm("Rhi.c");
+    Coord px0     = x + rules.nm("Sal.c"), px1 = px0 + unit.finger;
+    Coord body0   = base + head, body1 = body0 + unit.length, top = body1 + head;
+    Coord implant = rules.nm("Rhi.c"), extblock = rules.nm("Rhi.e");
+
+    cell.add("GatPoly.drawing", {px0, base, px1, top});
+    cell.add("pSD.drawing", {px0 - implant, base - implant, px1 + implant, top + implant});
+    cell.add("nSD.drawing", {px0 - implant, base - implant, px1 + implant, top + implant});
+    cell.add("EXTBlock.drawing", {px0 - extblock, base - extblock, px1 + extblock, top + extblock});
+    cell.add("SalBlock.drawing", {px0 - rules.nm("Sal.c"), body0, px1 + rules.nm("Sal.c"), body1});
+    cell.add("PolyRes.drawing", {px0, body0, px1, body1});
+    cell.add("HeatRes.drawing", {px0, body0, px1, body1});
+
+    std::vector<Terminal> terminals;
+    Coord cx = (px0 + px1) / 2 / grid * grid;
+    Coord half_metal = std::max(contact / 2 + endcap, rules.nm("V1.a") / 2 + rules.nm("V1.c"));
+    for (auto [y0, net] : {std::pair<Coord, std::string>{base + rules.nm("Cnt.d"), unit.source},
+                           {body1 + rules.nm("Rhi.d"), unit.drain}}) {
+        cell.add("Cont.drawing", {cx - contact / 2, y0, cx + contact / 2, y0 + contact}, net);
+        Coord cy = y0 + contact / 2;
+        cell.add("Metal1.drawing", {px0 + 20, cy - half_metal, px1 - 20, cy + half_metal}, net);
+        terminals.push_back({net, unit.name, {{cx, cy}}, false, false, unit.row});
+    }
+    return terminals;
 }
 
 void draw_frame(Coord width, const Rules& rules, const Template& frame, CellLayout& cell) {

@@ -13,7 +13,9 @@ namespace efsteer {
 
 namespace {
 
-Coord margin_of(const Unit& unit, const Template& frame) {
+Coord margin_of(const Unit& unit, const Rules& rules, const Template& frame) {
+    if (unit.resistor)
+        return frame.ring_width / 2 + frame.ring_psd + rules.nm("pSD.b") + rules.nm("Rhi.c") - rules.nm("Sal.c");
     return unit.pmos ? frame.pmos_margin : frame.nmos_margin;
 }
 
@@ -54,7 +56,7 @@ Placement place(const std::string& cell, const std::vector<Unit>& units,
     for (const auto& unit : units) {
         z3::expr position = context.int_const(unit.name.c_str());
         x.emplace(unit.name, position);
-        Coord margin = margin_of(unit, frame);
+        Coord margin = margin_of(unit, rules, frame);
         solver.add(position >= value(margin));
         solver.add(position + value(unit.width) + value(margin) <= width);
     }
@@ -72,7 +74,8 @@ Placement place(const std::string& cell, const std::vector<Unit>& units,
             if (!common) continue;
             const z3::expr& xa = x.at(a.name);
             const z3::expr& xb = x.at(b.name);
-            z3::expr apart = (xb >= xa + value(a.width + spacing)) || (xa >= xb + value(b.width + spacing));
+            Coord gap = a.resistor && b.resistor ? rules.nm("Sal.b") : spacing;
+            z3::expr apart = (xb >= xa + value(a.width + gap)) || (xa >= xb + value(b.width + gap));
             if (may_merge(a, b, rules)) apart = apart || (xb == xa + value(a.width - a.share));
             if (may_merge(b, a, rules)) apart = apart || (xa == xb + value(b.width - b.share));
             solver.add(apart);

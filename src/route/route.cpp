@@ -63,7 +63,7 @@ std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals) {
 }
 
 Routing route(const std::string& cell_name, const std::vector<Terminal>& all_terminals, const std::vector<PinRequest>& pins,
-              Coord width, const Rules& rules, const Template& frame, const RouteOptions& options, CellLayout& cell) {
+              const std::vector<Rect>& blocks, Coord width, const Rules& rules, const Template& frame, const RouteOptions& options, CellLayout& cell) {
     Coord grid       = rules.grid();
     Coord m2_width   = rules.nm("Mn.a");
     Coord m2_space   = rules.nm("Mn.b");
@@ -223,6 +223,16 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             if (!stubs[i].gate || !stubs[j].gate || stubs[i].row != stubs[j].row || stubs[i].net == stubs[j].net) continue;
             solver.add(bar0s[j] >= bar1s[i] + value(m1_space) || bar0s[i] >= bar1s[j] + value(m1_space));
         }
+
+    Coord bar_half = rules.nm("V1.a") / 2 + rules.nm("V1.c");
+    for (std::size_t k = 0; k < stubs.size(); ++k) {
+        if (!stubs[k].gate) continue;
+        Coord ty = stubs[k].landings.front().y;
+        for (const auto& block : blocks) {
+            if (block.y0 >= ty + bar_half + m1_space || block.y1 <= ty - bar_half - m1_space) continue;
+            solver.add(bar0s[k] >= value(block.x1 + m1_space) || bar1s[k] <= value(block.x0 - m1_space));
+        }
+    }
 
     // Metal3 trunks that share a track
     for (std::size_t i = 0; i < nets.size(); ++i)

@@ -36,7 +36,9 @@ struct RouteError : std::runtime_error {
 std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals);
 
 // Routes TERMINALS in a cell of WIDTH and draws stubs, vias, trunks and pins into CELL.
+// BLOCKS are Metal1 shapes that a stretched gate bar must keep clear of.
 Routing route(const std::string& cell_name, const std::vector<Terminal>& terminals, const std::vector<PinRequest>& pins,
-              Coord width, const Rules& rules, const Template& frame, const RouteOptions& options, CellLayout& cell);
+              const std::vector<Rect>& blocks, Coord width, const Rules& rules, const Template& frame,
+              const RouteOptions& options, CellLayout& cell);
 
 }  // namespace efsteer

@@ -68,9 +68,14 @@ BuildResult build_cell(const std::string& name, const Rules& rules, const Templa
     cell.name = name;
     draw_frame(result.placement.width, rules, frame, cell);
     std::vector<Terminal> terminals;
+    std::vector<Rect> blocks;
     for (const auto& unit : units) {
+        std::size_t before = cell.shapes.size();
         auto drawn = draw_unit(unit, result.placement.x.at(unit.name), rules, frame, cell);
         terminals.insert(terminals.end(), drawn.begin(), drawn.end());
+        if (unit.resistor)
+            for (std::size_t i = before; i < cell.shapes.size(); ++i)
+                if (cell.shapes[i].layer == "Metal1.drawing") blocks.push_back(cell.shapes[i].box);
     }
 
     // signal pins on Metal2, bias pins on their Metal3 tracks, rails on Metal1
@@ -91,7 +96,16 @@ BuildResult build_cell(const std::string& name, const Rules& rules, const Templa
             throw std::runtime_error(fmt::format("{}: pin {} has unknown use {}", name, pin.name, pin.use));
         }
     }
-    result.routing = route(name, terminals, pins, cell.width, rules, frame, options.route, cell);
+    result.routing = route(name, terminals, pins, blocks, cell.width, rules, frame, options.route, cell);
+
+    // pins in the order of the .subckt line
+    std::vector<Pin> ordered;
+    for (const auto& port : spec.ports)
+        for (const auto& pin : cell.pins)
+            if (pin.name == port) ordered.push_back(pin);
+    if (ordered.size() != cell.pins.size())
+        throw std::runtime_error(fmt::format("{}: drawn pins differ from the ports", name));
+    cell.pins = ordered;
     return result;
 }
 

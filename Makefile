@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# Makefile: efsteer tool, cell views and sign-off
+# ---------------------------------------------------------------------------
+BUILD    ?= build
+JOBS     ?= $(shell nproc)
+EFSTEER  := $(BUILD)/efsteer
+CONFIG   := signoff/efsteer.toml
+CORNERS  := tt_1p20V_25C ss_1p08V_125C
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all tool views extract characterise update-views unit signoff test clean
+
+all: tool views extract characterise
+
+# ---- tool
+tool:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build $(BUILD) -j $(JOBS)
+
+# ---- views rebuilt from source into build/
+views: tool
+	$(EFSTEER) cdl --out $(BUILD)/cdl
+	$(EFSTEER) cells --out $(BUILD)
+
+extract: views
+	signoff extract $(CONFIG)
+
+characterise: extract
+	$(EFSTEER) characterise --jobs $(JOBS) --lib-dir $(BUILD)/lib --verilog-dir $(BUILD)/verilog
+
+# Copies the rebuilt views over the committed ones, after a change of source.
+update-views:
+	cp $(BUILD)/cdl/*.cdl cdl/
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+
+# ---- tests
+unit: tool
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,181 @@
+==================================
+efsteer cell template (T1 to T14)
+==================================
+
+1. Frame
+========
+
+Every efsteer cell is drawn in one frame of 18 horizontal tracks of 0.42 um,
+7.56 um tall, in whole sites of 0.48 um. Coordinates are in um from the cell's
+lower left corner, and W is the cell width. The row edges of T6, T7, T8 and
+T10 are not typed into the generator: ``efsteer`` derives them at run time
+from the kit's DRC deck values (``sg13g2_tech_default.json``) through the
+contact stack of section 2, and stops with the failed rule named when a deck
+value no longer fits the frame. The unit test ``template rows follow from the
+deck`` recomputes the table of section 3 from the installed deck and compares
+it with this page.
+
+The template rules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Rule
+     - Statement
+   * - T1
+     - Height 7.56. Width a whole number of 0.48 sites. Site ``efsteer_site``,
+       0.48 by 7.56, symmetry X Y.
+   * - T2
+     - Metal1 and Metal3 tracks run horizontally at y = 0.42 k, k = 0 to 18.
+       Metal2 tracks run vertically at x = 0.24 + 0.48 j. Tracks 1 and 17 are
+       not used, because they lie within M1.b of the VSS rails.
+   * - T3
+     - VSS runs on Metal1 along the bottom edge (y = 0) and the top edge
+       (y = 7.56), 0.48 wide and centred on the edge, so rows flipped in Y
+       share it. Inside a cell the two rails are joined through the ptap ring
+       of T4, whose side segments run from rail to rail. A Metal1 link would
+       have to cross VDD (T8), and Metal2 and Metal3 may not enter the rail
+       bands (T13), so no metal link is drawn. The rails of a block are joined
+       by its Metal4 straps, and the signoff configuration declares VSS as
+       joined by the level above.
+   * - T4
+     - A ptap1 ring (Activ 0.30 wide with pSD, tied to VSS) surrounds every
+       cell, centred on its edges, so it overhangs the boundary by 0.15 and
+       abutted cells draw the same shapes over each other. Its bottom and top
+       segments lie under the VSS rails and carry a contact at the centre of
+       every site. A cell alone still has a closed ring.
+   * - T5
+     - The ring's pSD extends 0.15 beyond its Activ (pSD.c1 asks 0.03), which
+       keeps it pSD.j from every NMOS gate. pSD also covers the load row (T7)
+       and any rhigh body, and nothing else.
+   * - T6
+     - The NWell spans y = 4.62 to 7.14 and x = 0.42 to W - 0.42. Its edges
+       keep NW.d from the upper NMOS row, NW.c around the load row, NW.e
+       around the ntap strip and NW.f from the ring. NWell edges lie only
+       there.
+   * - T7
+     - PMOS devices have Activ from y = 5.26 to at most 6.09, so a load finger
+       is at most 0.83 wide. Their gate contacts lie below the Activ on track
+       12 (y = 5.04). The load row's pSD spans y = 4.96 to 6.39 and
+       x = 0.61 to W - 0.61. It encloses every PMOS gate by pSD.i, keeps
+       pSD.d from the ntap strip and pSD.b from the ring's pSD. PMOS Activ
+       therefore starts at x = 0.79 or more (pSD.c), which puts the first gate
+       at 1.13, beyond the pSD.i bound of 0.91.
+   * - T8
+     - VDD runs on Metal1 at track 16 (y = 6.72), 0.30 wide and full width, so
+       abutted cells join it. Under it an ntap1 strip (Activ y = 6.57 to 6.87,
+       x = 0.66 to W - 0.66) ties the NWell, NW.e inside it. The strip stops
+       short of the cell sides, where the ring's p+ Activ runs.
+   * - T9
+     - VBN runs on Metal3 at track 2 (y = 0.84) and VRFP on Metal3 at track
+       14 (y = 5.88), 0.20 wide and full width. Neither touches a rail.
+   * - T10
+     - NMOS devices sit in three rows, with Activ at y = 0.60 to 1.46 (tail),
+       2.19 to 2.72 (lower) and 3.45 to 3.98 (upper). A finger narrower than
+       its row keeps the row's edge on the gate side. Each row's gate contacts
+       lie above it on a track: track 4 (1.68), track 7 (2.94) and track 10
+       (4.20). The gates of a device are joined by one GatPoly bar along that
+       track, under a Metal1 bar 0.21 tall that reaches the device's outer
+       source columns. Source and drain contacts stop M1.b below that bar.
+       Drains leave the row on Metal2. Sources of the tail row run down to
+       the VSS rail, sources of the load row up to VDD, and sources of the
+       lower and upper rows join on a Metal1 strap M1.b above the gate bar of
+       the row below.
+   * - T11
+     - Signal pins are Metal2 on the Metal2 tracks of T2, 0.84 long. Each
+       pin's track is free of other in-cell Metal2 from the pin to the top or
+       the bottom of the cell, so a router that only has Metal1 and Metal2 can
+       reach it.
+   * - T12
+     - Nothing but the ring, the rails, VDD and the bias tracks reaches a side
+       of the cell. In-cell Metal2 and Metal3 keep Mn.b / 2 from each side.
+   * - T13
+     - In-cell Metal2 and Metal3 stay out of the rail bands y < 0.35,
+       6.37 < y < 7.07 and y > 7.21, so that the block's power straps can drop
+       via stacks onto VSS and VDD at any x.
+   * - T14
+     - Every shape lies on the 5 nm grid.
+
+2. Contact stack
+================
+
+A gate contact sits Cnt.e beyond its Activ and is Cnt.a wide, so its centre
+lies 0.22 beyond the Activ and is placed on a track. Its GatPoly pad (Cnt.d
+around the contact) ends 0.15 beyond the centre. The next row's gates end
+Gat.c beyond their Activ, and pad and gate end keep Gat.b, so the next Activ
+starts 0.51 beyond the contact centre. The GatPoly pad keeps Gat.d (0.07)
+from its own Activ. The tail row starts pSD.j above the ring's pSD. The load
+row ends pSD.i below its pSD, which keeps pSD.d from the ntap strip.
+
+3. Derived edges
+================
+
+The edges below are derived from the deck values of the installed kit by
+``Template::derive`` and compared with this table by the unit test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Activ bottom
+     - Activ top
+     - Gate track
+   * - tail
+     - 0.60
+     - 1.46
+     - 1.68
+   * - lower
+     - 2.19
+     - 2.72
+     - 2.94
+   * - upper
+     - 3.45
+     - 3.98
+     - 4.20
+   * - load
+     - 5.26
+     - 6.09
+     - 5.04
+
+The side margins below are derived from the same values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Value
+     - Rules
+   * - NMOS Activ from a side
+     - 0.48
+     - Act.b and pSD.d from the ring
+   * - PMOS Activ from a side
+     - 0.79
+     - pSD.b from the ring's pSD, then pSD.c
+   * - load pSD from a side
+     - 0.61
+     - pSD.b from the ring's pSD
+   * - ntap Activ from a side
+     - 0.66
+     - NW.e inside the NWell
+   * - load pSD in y
+     - 4.96 to 6.39
+     - pSD.i below the load row, pSD.d below the ntap strip
+
+4. Cells beside each other
+==========================
+
+Abutted cells share their ring, rails, VDD and bias tracks. Cells that are not
+abutted need a gap of two sites or more: one site apart, the rings' Activ
+lies 0.18 apart, below Act.b, and the gap holds no filler yet. The routed
+block that would show this is not built yet, and the case stands on the
+pending list.
+
+5. Resistors
+============
+
+An rhigh body stands upright across the three NMOS rows, with its GatPoly
+from y = 0.79 (pSD.b and Rhi.c above the ring's pSD) and its implants Rhi.c
+below the NWell. A body of w = 0.5 um may therefore be at most 2.79 um long.
+Its SalBlock keeps Sal.c beyond the GatPoly, its contacts Rhi.d from the
+SalBlock, and its EXTBlock Rhi.e around the GatPoly.
