@@ -174,11 +174,9 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
         throw std::runtime_error(fmt::format("{}: a finger of {:.3f} um leaves no room for a source or drain contact",
                                              unit.name, to_um(unit.finger)));
 
-    bool strap_source = !(unit.row == "tail" && unit.source == "VSS") && !(unit.pmos && unit.source == "VDD");
-    if (unit.row == "tail" && unit.source != "VSS" && !unit.pmos)
-        throw std::runtime_error(fmt::format("{}: a tail-row device must have its source at VSS", unit.name));
-    if (unit.pmos && unit.source != "VDD")
-        throw std::runtime_error(fmt::format("{}: a load-row device must have its source at VDD", unit.name));
+    // sources tie to the rail of their row, join on a strap, or each leave on Metal2
+    bool rail_source  = (unit.row == "tail" && unit.source == "VSS") || (unit.pmos && unit.source == "VDD");
+    bool strap_source = !rail_source && (unit.row == "lower" || unit.row == "upper");
     Span strap = strap_span(row, frame, rules);
 
     Terminal anchor{unit.source, unit.name, {}, true, false, unit.row};
@@ -203,11 +201,11 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
         cell.add("Metal1.drawing", pad, net);
         Coord via_y = (pad.y0 + pad.y1) / 2 / grid * grid;
 
-        if (!source_column) {
+        if (!source_column || (!rail_source && !strap_source)) {
             terminals.push_back({net, unit.name, {{cx, via_y}}, false, false, unit.row});
             continue;
         }
-        if (!strap_source) {
+        if (rail_source) {
             // tie to the rail in Metal1
             Rect tie = unit.pmos ? Rect{cx - pad_w / 2, pad.y0, cx + pad_w / 2, frame.track(frame.vdd_track)}
                                  : Rect{cx - pad_w / 2, 0, cx + pad_w / 2, pad.y1};
@@ -224,7 +222,7 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
         Coord last_source  = first_source + (unit.fingers / 2) * 2 * unit.pitch;
         cell.add("Metal1.drawing", {first_source - pad_w / 2, strap.y0, last_source + pad_w / 2, strap.y1}, unit.source);
     }
-    terminals.push_back(anchor);
+    if (!anchor.landings.empty()) terminals.push_back(anchor);
     return terminals;
 }
 

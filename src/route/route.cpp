@@ -88,8 +88,9 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
                   terminal.bar_x0, terminal.bar_x1};
         if (stub.gate) {
             // the bar may be stretched along its track to any Metal2 track
+            Coord stretch = 8 * frame.site;
             for (Coord x = frame.site / 2; x + frame.site / 2 <= width; x += frame.site)
-                if (std::none_of(stub.landings.begin(), stub.landings.end(), [&](const Landing& l) { return l.x == x; }))
+                if (x >= stub.bar_x0 - stretch && x <= stub.bar_x1 + stretch && std::none_of(stub.landings.begin(), stub.landings.end(), [&](const Landing& l) { return l.x == x; }))
                     stub.landings.push_back({x, stub.landings.empty() ? frame.row(stub.row).gate_track : stub.landings.front().y});
         }
         by_net[terminal.net].push_back(stub);

@@ -1,0 +1,62 @@
+# efsteer
+
+efsteer is a C++17 tool and cell kit for MOS current-mode logic (MCML) on IHP
+SG13G2. It places, routes and characterises current-steering cells that
+sg13g2_stdcell lacks, for the serialiser front end of an optical link. Every
+cell is drawn from a hand-written sized schematic (`cells/CELL.sp`) and a cell
+description (`cells/CELL.toml`), rebuilt from source in CI and judged by
+`signoff`.
+
+The cells of this release are listed below.
+
+| Cell | Function | Views |
+|---|---|---|
+| efs_bias | replica bias: VBN and VRFP from a 50 uA IREF | CDL, GDS (built), LEF, Liberty, Verilog |
+| efs_buf_1 | MCML buffer; Z follows A, ZN is its complement | CDL, GDS (built), LEF, Liberty, Verilog |
+
+## Commands
+
+Build the tool and the library (tool, CDL, GDS, LEF, extraction, Liberty and
+Verilog, all under `build/`):
+
+    make
+
+Pass the tests (unit tests, then `signoff run signoff/efsteer.toml` on what
+was just built):
+
+    make test
+
+`make update-views` copies the rebuilt CDL, LEF, Liberty and Verilog over the
+committed views after a change of source. `.ci/run` installs the Debian
+packages, runs `make test` and prints `signoff/pending`.
+
+## Requirements
+
+The tool builds with CMake, g++ and Debian's packages of z3 (C++ API),
+toml++, nlohmann-json, CLI11, fmt and Catch2. The flow needs the IHP SG13G2
+kit under `PDK_ROOT`, ngspice, KLayout, Magic and Netgen, OpenSTA and Yosys.
+
+`signoff` is a tool this project needs and does not contain. It is the
+project's sign-off: its last line is the verdict, and only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
+in `signoff/pending` with its reason.
+
+Packages that were planned and are not used are listed below with what
+serves in their place.
+
+| Planned | Used instead | Reason |
+|---|---|---|
+| klayout-pex | `signoff extract` | not served here; signoff judges the netlist it extracts itself |
+| a GDS library | the tool's own stream writer | the plan asks for it; KLayout reads it back in a test |
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| src/ | C++ sources, one folder per step: rules, device, place, route, views, characterise |
+| cells/ | schematics (CELL.sp) and cell descriptions (CELL.toml) |
+| cdl/, lef/, lib/, verilog/ | committed views, generated |
+| benches/ | ngspice benches run by signoff |
+| signoff/ | signoff configuration, locked limits, pending list |
+| tests/ | unit tests, cases, fixtures and planted faults |
+| doc/ | template, cells, characterisation and the design review table |
