@@ -1,0 +1,592 @@
+=========================================
+efs_bias: replica bias for the MCML cells
+=========================================
+
+1. Circuit
+==========
+
+efs_bias turns a reference current of 50 uA, sunk at IREF, into the two bias
+voltages of the MCML cells. VBN sets the tail current of every cell, and VRFP
+sets the load gates so that every output swings by VDD/3. One efs_bias serves
+up to 64 drive-1 tails. The schematic is ``cells/efs_bias.sp``, and the netlist
+``cdl/efs_bias.cdl`` is written from it by ``build/efsteer cdl efs_bias``.
+
+The cell contains five parts.
+
+* Mirror. IREF flows through two rhigh segments in parallel (XRF1, XRF2) into
+  the diode-connected device XNM, which has the size of a cell tail. Its gate
+  is VBN. The segments only separate the IREF pin from VBN, and they lift the
+  IREF pin about 0.15 V above VBN.
+* Replica. XNS, XN0, XN1 and XP1 copy one half of a two-level cell at full
+  steering: a tail on VBN, a lower and an upper pair device with their gates at
+  VDD, and one load on VRFP. The replica output is the net ``rep``.
+* Reference. Six equal rhigh segments (XR1 to XR6) divide VDD. The tap between
+  the second and the third segment from VDD gives VREF = 2/3 VDD, so the
+  target swing is VDD/3. The divider draws about 24 uA at 1.20 V.
+* Amplifier. A symmetrical current-mirror OTA with an NMOS input pair (XNI1,
+  XNI2) and a tail on VBN (XNA) drives VRFP. Its output stage (XPO2, XNO)
+  still sinks current with VRFP at 0.10 V. The PMOS mirror XPD2 to XPO2 and
+  the NMOS mirror XND to XNO scale the pair current by 1/2 at the output.
+* Decoupling. XCP is a PMOS capacitor from VRFP to VDD, and XCN is an NMOS
+  capacitor from VBN to VSS.
+
+The feedback sense is set by the replica. When the replica output rises above
+VREF, the swing is too small, so VRFP must rise to weaken the load. The
+replica output therefore drives the non-inverting input (XNI2), and VREF drives
+the inverting input (XNI1). The loop has one high-impedance node, VRFP, which
+carries the dominant pole. XCP sets that pole together with the load gates of
+the cells connected to VRFP, and it makes the load gate-source voltage follow
+VDD. The next poles are those of the replica output and of the OTA mirrors.
+VBN is set by the diode and is not part of the loop.
+
+At power-up VRFP starts near VDD, because XCP couples it to the rising supply.
+The replica output then lies far below VREF, and the OTA sinks its full output
+current from VRFP until the loop takes over. Started from VSS instead, VRFP is
+raised by the OTA in the same way, so the loop converges from either rail.
+Without IREF every tail is off and every cell output sits at VDD.
+
+2. Ports
+========
+
+The ports are listed below in the order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Function
+   * - IREF
+     - input
+     - Reference current, 50 uA sunk from the pin. The pin sits between 0.52
+       and 0.70 V (section 4).
+   * - VBN
+     - output, bias
+     - Tail gate voltage for every cell.
+   * - VRFP
+     - output, bias
+     - Load gate voltage for every cell.
+   * - VDD
+     - power
+     - Supply, 1.08 to 1.32 V.
+   * - VSS
+     - ground
+     - Ground.
+
+3. Devices
+==========
+
+The device sizes below are the defaults of ``cells/efs_bias.sp``. W is the
+total width, and every finger width is a multiple of 10 nm that fits its row of
+the template. Each rhigh segment is 0.5 um wide with its body at VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 10 10 8 10
+
+   * - Instance
+     - Part
+     - Device
+     - W (um)
+     - L (um)
+     - ng
+     - Row
+   * - XRF1, XRF2
+     - mirror feed
+     - rhigh
+     - 0.5
+     - 2.0
+     -
+     - res
+   * - XNM
+     - mirror diode
+     - sg13_lv_nmos
+     - 8
+     - 0.5
+     - 10
+     - tail
+   * - XNS
+     - replica tail
+     - sg13_lv_nmos
+     - 8
+     - 0.5
+     - 10
+     - tail
+   * - XN0
+     - replica lower device
+     - sg13_lv_nmos
+     - 4
+     - 0.13
+     - 8
+     - lower
+   * - XN1
+     - replica upper device
+     - sg13_lv_nmos
+     - 4
+     - 0.13
+     - 8
+     - upper
+   * - XP1
+     - replica load
+     - sg13_lv_pmos
+     - 1
+     - 0.13
+     - 2
+     - load
+   * - XR1 to XR6
+     - divider
+     - rhigh
+     - 0.5
+     - 2.7
+     -
+     - res
+   * - XNA
+     - OTA tail
+     - sg13_lv_nmos
+     - 1
+     - 0.5
+     - 2
+     - tail
+   * - XNI1, XNI2
+     - OTA input pair
+     - sg13_lv_nmos
+     - 2
+     - 0.5
+     - 4
+     - lower
+   * - XPD1, XPD2
+     - OTA PMOS diodes
+     - sg13_lv_pmos
+     - 1
+     - 0.5
+     - 2
+     - load
+   * - XPO1
+     - OTA PMOS mirror to XND
+     - sg13_lv_pmos
+     - 1
+     - 0.5
+     - 2
+     - load
+   * - XPO2
+     - OTA output, pull-up
+     - sg13_lv_pmos
+     - 0.5
+     - 0.5
+     - 1
+     - load
+   * - XND
+     - OTA NMOS diode
+     - sg13_lv_nmos
+     - 1
+     - 0.5
+     - 2
+     - tail
+   * - XNO
+     - OTA output, pull-down
+     - sg13_lv_nmos
+     - 0.5
+     - 0.5
+     - 1
+     - tail
+   * - XCP
+     - VRFP capacitor
+     - sg13_lv_pmos
+     - 8
+     - 4
+     - 10
+     - load
+   * - XCN
+     - VBN capacitor
+     - sg13_lv_nmos
+     - 4
+     - 2
+     - 5
+     - tail
+
+The OTA tail carries 1/8 of IREF (6.25 uA). Each output device carries about
+1.6 uA in balance, and the output sources or sinks up to about 3.1 uA when the
+pair is fully steered. The capacitance on VRFP is given in section 5.
+
+The decoupling and the OTA currents were chosen together in short ngspice runs
+of the schematic. A larger OTA current shortens settling but moves the
+unity-gain frequency towards the replica and mirror poles. The phase margin at
+-40 C and 1.32 V with one tail therefore bounds the OTA current from above,
+and settling with 64 tails at ss bounds it from below.
+
+4. Operating point
+==================
+
+The bench ``benches/bias_dc.sp`` feeds IREF with an ideal 50 uA source from VDD
+and reads the cell supply through a separate source, so the supply current
+excludes IREF. The figures below are from the schematic and were made by
+``signoff sim -j 2 signoff/efsteer.toml bias_dc --schematic --corner CORNER``
+with CORNER set to tt_1p20V_25C and to ss_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 12 12 14 14
+
+   * - Corner
+     - Temp (C)
+     - VDD (V)
+     - VBN (V)
+     - VRFP (V)
+     - Supply (uA)
+     - IREF pin (V)
+   * - tt
+     - 25
+     - 1.20
+     - 0.422
+     - 0.363
+     - 84.2
+     - 0.593
+   * - tt
+     - -40
+     - 1.08
+     - 0.446
+     - 0.243
+     - 74.5
+     - 0.644
+   * - tt
+     - -40
+     - 1.32
+     - 0.446
+     - 0.471
+     - 84.5
+     - 0.644
+   * - tt
+     - 125
+     - 1.08
+     - 0.382
+     - 0.272
+     - 86.7
+     - 0.517
+   * - tt
+     - 125
+     - 1.32
+     - 0.382
+     - 0.504
+     - 97.4
+     - 0.517
+   * - ss
+     - 125
+     - 1.08
+     - 0.438
+     - 0.198
+     - 83.2
+     - 0.573
+   * - ss
+     - -40
+     - 1.08
+     - 0.501
+     - 0.181
+     - 70.7
+     - 0.699
+   * - ss
+     - -40
+     - 1.32
+     - 0.501
+     - 0.407
+     - 80.8
+     - 0.699
+   * - ss
+     - 125
+     - 1.32
+     - 0.438
+     - 0.427
+     - 94.0
+     - 0.573
+
+The limits are 0.35 to 0.65 V for VBN, 0.12 to 0.70 V for VRFP and 200 uA for
+the supply current. All are met with the least margin on VRFP at ss, -40 C and
+1.08 V (0.181 V against 0.12 V).
+
+5. Loop stability
+=================
+
+The loop gain T is found without opening the cell. The bench
+``benches/bias_ac.sp`` holds two copies of efs_bias, each with its own load of
+``tails`` drive-1 cells (one efs_buf_1 instance with ``m={tails}``), and drives
+each VRFP with a 1 V AC source through 1 F. In the second copy the replica
+output (net ``rep``) is held at AC ground through 1 F, which opens the loop at
+the OTA input. The admittance into VRFP of the working copy (Y_dut) and of
+the opened copy (Y_open) then obey Y_dut = Y_open (1 + T). The phase margin
+is 180 degrees plus the phase of T where the magnitude of T falls through 1.
+
+The load of 64 tails is one efs_buf_1 instance with the multiplier 64, which
+puts 64 tails on VBN and 128 load gates on VRFP. The table also gives the
+capacitance on VRFP of the opened copy at 10 MHz (``vrfp_pf``). The figures
+below were made for both corners by
+``signoff sim -j 2 signoff/efsteer.toml bias_ac --schematic --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 10 12 18 18
+
+   * - Corner
+     - Tails
+     - Temp (C)
+     - VDD (V)
+     - VRFP (pF)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+   * - tt
+     - 1
+     - -40
+     - 1.08
+     - 0.40
+     - 69.9
+     - 74.6
+   * - tt
+     - 1
+     - -40
+     - 1.32
+     - 0.40
+     - 99.1
+     - 66.6
+   * - tt
+     - 1
+     - 125
+     - 1.08
+     - 0.38
+     - 33.2
+     - 83.1
+   * - tt
+     - 1
+     - 125
+     - 1.32
+     - 0.38
+     - 50.8
+     - 77.6
+   * - tt
+     - 64
+     - -40
+     - 1.08
+     - 0.77
+     - 35.6
+     - 81.6
+   * - tt
+     - 64
+     - -40
+     - 1.32
+     - 0.82
+     - 47.8
+     - 78.1
+   * - tt
+     - 64
+     - 125
+     - 1.08
+     - 0.68
+     - 18.4
+     - 85.7
+   * - tt
+     - 64
+     - 125
+     - 1.32
+     - 0.72
+     - 26.2
+     - 82.4
+   * - ss
+     - 1
+     - -40
+     - 1.08
+     - 0.39
+     - 63.8
+     - 75.5
+   * - ss
+     - 1
+     - -40
+     - 1.32
+     - 0.39
+     - 91.1
+     - 68.1
+   * - ss
+     - 1
+     - 125
+     - 1.08
+     - 0.37
+     - 31.0
+     - 83.7
+   * - ss
+     - 1
+     - 125
+     - 1.32
+     - 0.37
+     - 46.9
+     - 78.6
+   * - ss
+     - 64
+     - -40
+     - 1.08
+     - 0.75
+     - 32.6
+     - 82.2
+   * - ss
+     - 64
+     - -40
+     - 1.32
+     - 0.80
+     - 44.2
+     - 78.9
+   * - ss
+     - 64
+     - 125
+     - 1.08
+     - 0.67
+     - 17.1
+     - 86.3
+   * - ss
+     - 64
+     - 125
+     - 1.32
+     - 0.70
+     - 24.4
+     - 83.2
+
+The limit is 60 degrees. The least margin is 66.6 degrees, at tt, -40 C and
+1.32 V with one tail, where the replica gain is highest and VRFP carries the
+least capacitance.
+
+6. Settling
+===========
+
+The bench ``benches/bias_tran.sp`` ramps VDD and the load cell inputs from zero
+in 1 ns, with IREF on from the start, and runs for 1 us. Two copies of efs_bias
+are simulated, each with its own load. The first starts with VRFP free, so it
+rises with VDD and settles from the upper rail. The second holds VRFP at VSS
+through a switch until 20 ns, so it settles from the lower rail after release.
+The settling time is the last moment at which VRFP is more than 1% away from
+its value at 1 us, counted from the start of the ramp for the first copy and
+from the release at 20.1 ns for the second. Both times are printed as
+``settle_ns``. The figures below were made by
+``signoff sim -j 2 signoff/efsteer.toml bias_tran --schematic --corner CORNER``
+for both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 20 20
+
+   * - Corner
+     - Tails
+     - Temp (C)
+     - VDD (V)
+     - From upper rail (ns)
+     - From lower rail (ns)
+   * - tt
+     - 1
+     - -40
+     - 1.08
+     - 70.3
+     - 33.5
+   * - tt
+     - 1
+     - -40
+     - 1.32
+     - 58.5
+     - 53.7
+   * - tt
+     - 1
+     - 125
+     - 1.08
+     - 67.1
+     - 52.2
+   * - tt
+     - 1
+     - 125
+     - 1.32
+     - 55.1
+     - 61.7
+   * - tt
+     - 64
+     - -40
+     - 1.08
+     - 109.3
+     - 54.5
+   * - tt
+     - 64
+     - -40
+     - 1.32
+     - 88.0
+     - 84.1
+   * - tt
+     - 64
+     - 125
+     - 1.08
+     - 99.3
+     - 83.7
+   * - tt
+     - 64
+     - 125
+     - 1.32
+     - 80.1
+     - 96.6
+   * - ss
+     - 1
+     - -40
+     - 1.08
+     - 87.1
+     - 28.4
+   * - ss
+     - 1
+     - -40
+     - 1.32
+     - 70.8
+     - 50.9
+   * - ss
+     - 1
+     - 125
+     - 1.08
+     - 81.6
+     - 43.1
+   * - ss
+     - 1
+     - 125
+     - 1.32
+     - 65.6
+     - 56.0
+   * - ss
+     - 64
+     - -40
+     - 1.08
+     - 138.5
+     - 47.4
+   * - ss
+     - 64
+     - -40
+     - 1.32
+     - 109.0
+     - 80.1
+   * - ss
+     - 64
+     - 125
+     - 1.08
+     - 124.0
+     - 70.6
+   * - ss
+     - 64
+     - 125
+     - 1.32
+     - 97.0
+     - 88.5
+
+The limit is 200 ns. The longest time is 138.5 ns, at ss, -40 C and 1.08 V with
+64 tails, where VRFP has the furthest to fall and the OTA output current
+limits the slope.
+
+7. Open points
+==============
+
+Every row of the specification that applies to efs_bias is met on the
+schematic at both signoff corners. The points below remain open.
+
+* The figures are from the schematic. The runs on the extracted netlist wait
+  for the layout of efs_bias and efs_buf_1.
+* ``benches/bias_ac.sp`` reaches the replica output as ``xopen.rep``, so the
+  layout of efs_bias must carry the net name ``rep`` for the bench to run on
+  the extracted netlist.
+* The fast corner (ff, 1.32 V, -40 C), where the replica gain is highest, is
+  not a signoff corner, and the benches do not run there.
+* The replica error (replica output against VREF) is not a row of the
+  specification. It shows in the swing rows of the cells that efs_bias biases.
