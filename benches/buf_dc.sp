@@ -1,0 +1,230 @@
+buf_dc
+* ------------------------------------------------------------------
+* buf_dc.sp  efs_buf_1 DC levels, gain, VSR and tail
+* ------------------------------------------------------------------
+
+* Supplies and bias
+vdd    VDD   0     {vdd}
+vss    VSS   0     0
+iref   VDD   IREF  50u
+xbias  IREF  VBN   VRFP  VDD  VSS  efs_bias
+
+* Cell rails
+vddc   VDDC  0     {vdd}
+vssc   VSSC  0     0
+
+* Driver chain
+va1    A1    0     {vdd}
+van1   AN1   0     {vdd - vdd/3}
+xd1    A1    AN1   A2    AN2   VBN  VRFP  VDD   VSS  efs_buf_1
+xd2    A2    AN2   A3    AN3   VBN  VRFP  VDD   VSS  efs_buf_1
+
+* Cell input
+vcm    CM    0     {vdd - vdd/6}
+vid    ID    0     0
+ba     A     0     v = v(CM) + v(ID)/2
+ban    AN    0     v = v(CM) - v(ID)/2
+xdut   A     AN    Z     ZN    VBN  VRFP  VDDC  VSSC  efs_buf_1
+
+* Off-branch current probes
+iz     Z     0     0
+izn    ZN    0     0
+
+* Tail copy for VDSAT
+* The extracted netlist renumbers devices, so the tail's VDSAT is read from
+* this copy of XNS biased at the measured tail gate and drain voltages.
+* Its size must follow XNS in cells/efs_buf_1.sp.
+vcd    CD    0     0
+vcg    CG    0     0
+xcopy  CD    CG    0     0     sg13_lv_nmos  w=8u  l=0.5u  ng=10  mm_ok=0
+
+.control
+set num_threads = 1
+
+* Levels of a two-level cell
+op
+set levh = $&v(A3)
+set levl = $&v(AN3)
+set vddv = $&v(VDD)
+set irefv = $&@iref[dc]
+set vrfpv = $&v(VRFP)
+let dv = $levh - $levl
+let cm = ($levh + $levl)/2
+set dvv = $&dv
+set cmv = $&cm
+alter vcm dc = $cmv
+
+* State A high
+alter vid dc = $dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set dz1 = $&drop
+set dn1 = $&dropn
+set ib1 = $&vssc#branch
+set tl1 = $&v(xdut.tail)
+set bn1 = $&v(VBN)
+
+* State A low
+alter vid dc = -$dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set dz0 = $&drop
+set dn0 = $&dropn
+set ib0 = $&vssc#branch
+set tl0 = $&v(xdut.tail)
+set bn0 = $&v(VBN)
+
+* Switching point
+alter vid dc = 0
+op
+set ibm = $&vssc#branch
+set tlm = $&v(xdut.tail)
+set bnm = $&v(VBN)
+
+* Tail VDSAT in each state
+alter vcd dc = $tl1
+alter vcg dc = $bn1
+op
+set ds1 = $&@n.xcopy.nsg13_lv_nmos[vdss]
+alter vcd dc = $tl0
+alter vcg dc = $bn0
+op
+set ds0 = $&@n.xcopy.nsg13_lv_nmos[vdss]
+alter vcd dc = $tlm
+alter vcg dc = $bnm
+op
+set dsm = $&@n.xcopy.nsg13_lv_nmos[vdss]
+
+* Differential transfer
+* Margins are taken on the differential signal, so noise on one wire of
+* the pair may reach the full margin.
+let span = 1.5*$dvv
+let nspan = -span
+set spanv = $&span
+set nspanv = $&nspan
+dc vid $nspanv $spanv 0.5m
+let vod = v(Z) - v(ZN)
+let slope = deriv(vod)
+meas dc gain_a find slope when vod=0
+let unity = 0
+if vecmax(slope) > 1
+  meas dc vil find v(ID) when slope=1 cross=1
+  meas dc vih find v(ID) when slope=1 cross=2
+  let nmh = ($dn1 - $dz1) - vih
+  let nml = vil - ($dn0 - $dz0)
+  let unity = 1
+end
+if unity > 0
+  let nm_v = nmh
+  if nml < nmh
+    let nm_v = nml
+  end
+else
+  let nm_v = 0
+end
+set nmv = $&nm_v
+
+* Off-branch current, A high
+* With the input fully steered the Z branch carries no current, so the sink
+* current that restores the measured off level of Z equals the off current.
+let half = $vddv/2
+set halfv = $&half
+alter vcm dc = $halfv
+alter vid dc = $vddv
+dc iz -1u 25u 10n
+let drop = v(VDDC) - v(Z)
+let last = length(drop) - 1
+if drop[last] > $dz1
+  meas dc ioff1 when drop=$dz1
+else
+  let ioff1 = 25u
+end
+set ioff1v = $&ioff1
+
+* Off-branch current, A low
+alter vid dc = -$vddv
+dc izn -1u 25u 10n
+let drop = v(VDDC) - v(ZN)
+let last = length(drop) - 1
+if drop[last] > $dn0
+  meas dc ioff0 when drop=$dn0
+else
+  let ioff0 = 25u
+end
+set ioff0v = $&ioff0
+
+* Rail offset, cell VDD 5 mV down and cell VSS 5 mV up
+alter vcm dc = $cmv
+alter vddc dc = $vddv - 5m
+alter vssc dc = 5m
+alter vid dc = $dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set odz1 = $&drop
+set odn1 = $&dropn
+alter vid dc = -$dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set odz0 = $&drop
+set odn0 = $&dropn
+
+* Figures
+let target = $vddv/3
+let errz = 100*(($dz0 - $dz1)/target - 1)
+let errzn = 100*(($dn1 - $dn0)/target - 1)
+let swing_error_pct = errz
+if abs(errzn) > abs(errz)
+  let swing_error_pct = errzn
+end
+let oerrz = 100*(($odz0 - $odz1)/target - 1)
+let oerrzn = 100*(($odn1 - $odn0)/target - 1)
+let swing_error_offset_pct = oerrz
+if abs(oerrzn) > abs(oerrz)
+  let swing_error_offset_pct = oerrzn
+end
+let vsr1 = 1 - $ioff1v/$ib1
+let vsr0 = 1 - $ioff0v/$ib0
+let vsr = vsr1
+if vsr0 < vsr1
+  let vsr = vsr0
+end
+let terr1 = 100*($ib1/$irefv - 1)
+let terr0 = 100*($ib0/$irefv - 1)
+let terrm = 100*($ibm/$irefv - 1)
+let tail_error_pct = terr1
+if abs(terr0) > abs(terr1)
+  let tail_error_pct = terr0
+end
+let hr1 = 1000*($tl1 - $ds1)
+let hr0 = 1000*($tl0 - $ds0)
+let hrm = 1000*($tlm - $dsm)
+let headroom_mv = hr1
+if hr0 < headroom_mv
+  let headroom_mv = hr0
+end
+if hrm < headroom_mv
+  let headroom_mv = hrm
+end
+let swing_z_v = $dz0 - $dz1
+let swing_zn_v = $dn1 - $dn0
+let vrfp_v = $vrfpv
+let tail_drain_mid_v = $tlm
+
+echo swing_error_pct = $&swing_error_pct
+echo swing_error_offset_pct = $&swing_error_offset_pct
+echo vsr = $&vsr
+echo nm_v = $nmv
+echo tail_error_pct = $&tail_error_pct
+echo headroom_mv = $&headroom_mv
+echo swing_z_v = $&swing_z_v
+echo swing_zn_v = $&swing_zn_v
+echo tail_error_mid_pct = $&terrm
+echo tail_drain_mid_v = $&tail_drain_mid_v
+echo vrfp_v = $&vrfp_v
+.endc
+
+.end
