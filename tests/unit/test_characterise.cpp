@@ -1,0 +1,470 @@
+// ---------------------------------------------------------------------------
+// test_characterise.cpp: measures, parsers and the RC hand comparison
+// ---------------------------------------------------------------------------
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <fmt/format.h>
+
+#include "characterise/characterise.hpp"
+#include "rules/rules.hpp"
+
+using namespace efsteer;
+using namespace efsteer::characterisation;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinAbs;
+using Catch::Matchers::WithinRel;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kCases = std::string(EFSTEER_SOURCE_DIR) + "/tests/cases/characterise/";
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+Paths case_paths(const std::string& out) {
+    Paths paths;
+    paths.root      = EFSTEER_SOURCE_DIR;
+    paths.config    = "tests/cases/characterise/signoff.toml";
+    paths.cells     = "tests/cases/characterise/cells";
+    paths.lef       = "tests/cases/characterise/lef";
+    paths.extracted = "tests/cases/characterise/netlists";
+    paths.lib       = out + "/lib";
+    paths.verilog   = out + "/verilog";
+    paths.work      = out + "/runs";
+    return paths;
+}
+
+std::string scratch(const std::string& name) {
+    auto folder = fs::temp_directory_path() / fmt::format("efsteer-{}-{}", name, getpid());
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder.string();
+}
+
+// A straight ramp of T from 0 to 1 into a first-order RC of tau, at time t after the ramp starts
+double ramp_response(double t, double ramp, double tau) {
+    if (t <= 0) return 0;
+    if (t <= ramp) return (t - tau * (1 - std::exp(-t / tau))) / ramp;
+    return 1 - (tau / ramp) * (std::exp(ramp / tau) - 1) * std::exp(-t / tau);
+}
+
+double ramp_time(double share, double ramp, double tau) {
+    double low = 0, high = ramp + 50 * tau;
+    for (int i = 0; i < 200; ++i) {
+        double middle = (low + high) / 2;
+        (ramp_response(middle, ramp, tau) < share ? low : high) = middle;
+    }
+    return (low + high) / 2;
+}
+
+// Output, stderr included, and exit status of a shell command
+std::pair<std::string, int> shell(const std::string& command) {
+    std::string text;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe) return {"", -1};
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
+    int status = pclose(pipe);
+    return {text, WIFEXITED(status) ? WEXITSTATUS(status) : -1};
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// ngspice output
+// ---------------------------------------------------------------------------
+TEST_CASE("an ngspice table is read by column") {
+    auto waves = read_waves(kCases + "rc_waves.txt", {"v(a)", "v(z)", "i(vi_a)"}, 1e-9);
+    CHECK(waves.time().size() == 65);
+    CHECK(waves.time().back() == 1e-9);
+    CHECK(waves.at("v(a)", 0) == 0.8);
+    CHECK_THAT(waves.at("v(z)", 1e-9), WithinAbs(1.2, 1e-6));
+    CHECK_THROWS_AS(waves.column("v(zz)"), Error);
+}
+
+TEST_CASE("a truncated ngspice table throws") {
+    CHECK_THROWS_WITH(read_waves(kCases + "rc_waves_truncated.txt", {"v(a)", "v(z)", "i(vi_a)"}, 1e-9),
+                      ContainsSubstring("values for 4 columns"));
+}
+
+TEST_CASE("a garbled ngspice table throws") {
+    CHECK_THROWS_WITH(read_waves(kCases + "rc_waves_garbled.txt", {"v(a)", "v(z)", "i(vi_a)"}, 1e-9),
+                      ContainsSubstring("garbled"));
+}
+
+TEST_CASE("a table with other columns or short of its end or missing throws") {
+    CHECK_THROWS_AS(read_waves(kCases + "rc_waves.txt", {"v(a)", "v(zn)", "i(vi_a)"}, 1e-9), Error);
+    CHECK_NOTHROW(read_waves(kCases + "rc_waves.txt", {"v(a)", "v(z)", "i(vi_a)"}, 1e-9 * (1 + 1e-7)));
+    CHECK_THROWS_WITH(read_waves(kCases + "rc_waves.txt", {"v(a)", "v(z)", "i(vi_a)"}, 1e-9 * (1 + 1e-5)),
+                      ContainsSubstring("short of"));
+    CHECK_THROWS_AS(read_waves(kCases + "no_such_waves.txt", {"v(a)"}, 1e-9), Error);
+    CHECK_THROWS_AS(parse_waves("", "empty", {"v(a)"}, 1e-9), Error);
+}
+
+TEST_CASE("an ngspice log with a failed measure or no end throws") {
+    CHECK_NOTHROW(check_log(slurp(kCases + "log_good.txt"), "log_good.txt"));
+    CHECK_THROWS_WITH(check_log(slurp(kCases + "log_failed_meas.txt"), "log_failed_meas.txt"), ContainsSubstring("measure"));
+    CHECK_THROWS_WITH(check_log(slurp(kCases + "log_unfinished.txt"), "log_unfinished.txt"), ContainsSubstring("stopped before"));
+    CHECK_THROWS_AS(check_log("Error: no such vector v(q)\nefsteer-end\n", "inline"), Error);
+}
+
+TEST_CASE("printed values are read and a missing or garbled one throws") {
+    auto values = parse_values(slurp(kCases + "log_good.txt"), "log_good.txt", {"s0_watts", "s0_z"});
+    CHECK(values.at("s0_watts") == 0.0);
+    CHECK(values.at("s0_z") == 0.8);
+    CHECK_THROWS_WITH(parse_values(slurp(kCases + "log_good.txt"), "log_good.txt", {"s1_watts"}), ContainsSubstring("s1_watts"));
+    CHECK_THROWS_WITH(parse_values("s0_z = 8.0e-01x\n", "inline", {"s0_z"}), ContainsSubstring("garbled"));
+}
+
+// ---------------------------------------------------------------------------
+// Measures
+// ---------------------------------------------------------------------------
+TEST_CASE("a crossing counts only inside its window") {
+    std::vector<double> time = {0, 1, 2, 3}, volts = {0, 0, 1, 1};
+    CHECK(crossings(time, volts, 0.5, true, 0, 3) == std::vector<double>{1.5});
+    CHECK(crossings(time, volts, 0.5, true, 1.5, 3) == std::vector<double>{1.5});
+    CHECK(crossings(time, volts, 0.5, true, 1.5001, 3).empty());
+    CHECK(crossings(time, volts, 0.5, true, 0, 1.4999).empty());
+    CHECK(crossings(time, volts, 0.5, false, 0, 3).empty());
+}
+
+TEST_CASE("delay and transition are taken at shares of the output's own levels") {
+    Thresholds thresholds;
+    std::vector<double> time = {0, 10e-12, 20e-12, 100e-12};
+    std::vector<double> rise = {0.8, 0.8, 1.2, 1.2}, fall = {1.2, 1.2, 0.8, 0.8};
+    for (const auto& volts : {rise, fall}) {
+        auto edge = measure_edge(time, volts, 12e-12, 0, 100e-12, 0.1, thresholds, "ramp");
+        CHECK(edge.rising == (volts == rise));
+        CHECK_THAT(edge.delay, WithinAbs(3e-12, 1e-18));
+        CHECK_THAT(edge.transition, WithinAbs(6e-12, 1e-18));
+    }
+}
+
+TEST_CASE("an output that moves just less than an edge needs throws") {
+    Thresholds thresholds;
+    std::vector<double> time = {0, 10e-12, 20e-12, 100e-12};
+    CHECK_NOTHROW(measure_edge(time, {0.8, 0.8, 0.9001, 0.9001}, 12e-12, 0, 100e-12, 0.1, thresholds, "small"));
+    CHECK_THROWS_WITH(measure_edge(time, {0.8, 0.8, 0.8999, 0.8999}, 12e-12, 0, 100e-12, 0.1, thresholds, "small"),
+                      ContainsSubstring("less than"));
+}
+
+TEST_CASE("an output still moving at the end of its window throws") {
+    Thresholds thresholds;
+    std::vector<double> time = {0, 10e-12, 20e-12, 80e-12, 100e-12};
+    double swing = 0.4;
+    auto tail    = [&](double share) { return std::vector<double>{0.8, 0.8, 1.2 - share * swing, 1.2 - share * swing, 1.2}; };
+    CHECK_NOTHROW(measure_edge(time, tail(0.9 * kSettled), 12e-12, 0, 100e-12, 0.1, thresholds, "tail"));
+    CHECK_THROWS_WITH(measure_edge(time, tail(1.1 * kSettled), 12e-12, 0, 100e-12, 0.1, thresholds, "tail"), ContainsSubstring("still moves"));
+}
+
+TEST_CASE("charge is counted beyond the standing current") {
+    std::vector<double> time = {0, 5, 5, 10}, current = {2, 2, 1, 1};
+    CHECK_THAT(charge(time, current, 0, 10), WithinAbs(5.0, 1e-12));
+    CHECK_THAT(charge(time, current, 2.5, 10), WithinAbs(2.5, 1e-12));
+    CHECK_THROWS_AS(charge(time, current, 10, 10), Error);
+}
+
+TEST_CASE("the worst of several tables is taken entry by entry in either order") {
+    CHECK(worst({{1, 5}, {3, 2}}) == std::vector<double>{3, 5});
+    CHECK(worst({{3, 2}, {1, 5}}) == std::vector<double>{3, 5});
+    CHECK_THROWS_AS(worst({{1, 2}, {1}}), Error);
+    CHECK_THROWS_AS(worst({}), Error);
+}
+
+TEST_CASE("an arc takes the slowest side state and its sense from all of them") {
+    LibraryCell cell;
+    cell.model.name      = "efs_xor_test";
+    cell.model.spec.pins = {{"A", "input", "signal", "", "AN"}, {"AN", "input", "signal", "", "A"}, {"B", "input", "signal", "", "BN"},
+                            {"BN", "input", "signal", "", "B"}, {"Z", "output", "signal", "A ^ B", ""}};
+    cell.model.outputs   = {"Z"};
+    cell.model.true_pins = {"A", "B"};
+    cell.model.functions.emplace("Z", Expression::parse("A ^ B"));
+
+    // with B low, Z follows A; with B high, Z opposes it
+    Sweep low, high;
+    low.pin = high.pin = "A";
+    low.side           = {{"B", 0}};
+    high.side          = {{"B", 1}};
+    low.outputs["Z"].rises  = {false, true};
+    low.outputs["Z"].delay  = {std::vector<double>{30, 40}, std::vector<double>{10, 20}};
+    high.outputs["Z"].rises = {true, false};
+    high.outputs["Z"].delay = {std::vector<double>{15, 5}, std::vector<double>{25, 45}};
+    for (auto* sweep : {&low, &high})
+        for (int edge : {0, 1}) {
+            sweep->outputs["Z"].transition[edge] = sweep->outputs["Z"].delay[edge];
+            sweep->outputs["Z"].energy[edge]     = sweep->outputs["Z"].delay[edge];
+        }
+
+    for (const auto& order : {std::vector<Sweep>{low, high}, std::vector<Sweep>{high, low}}) {
+        cell.result.sweeps = order;
+        auto arcs          = build_arcs(cell);
+        REQUIRE(arcs.size() == 2);
+        CHECK(arcs[0].related == "A");
+        CHECK(arcs[0].sense == "non_unate");
+        CHECK(arcs[0].delay[1] == std::vector<double>{15, 20});
+        CHECK(arcs[0].delay[0] == std::vector<double>{30, 45});
+        CHECK(arcs[1].related == "AN");
+        CHECK(arcs[1].delay[1] == arcs[0].delay[1]);
+    }
+
+    cell.result.sweeps = {high};
+    auto arcs          = build_arcs(cell);
+    CHECK(arcs[0].sense == "negative_unate");
+    CHECK(arcs[1].sense == "positive_unate");
+}
+
+TEST_CASE("the grid takes 2 to 9 points in rounded geometric steps") {
+    auto grid = make_grid(5);
+    CHECK(grid.slews.size() == 5);
+    CHECK_THAT(grid.slews.front(), WithinRel(10e-12, 1e-9));
+    CHECK_THAT(grid.slews.back(), WithinRel(640e-12, 1e-9));
+    CHECK_THAT(grid.loads.front(), WithinRel(2e-15, 1e-9));
+    CHECK_THAT(grid.loads.back(), WithinRel(64e-15, 1e-9));
+    CHECK(make_grid(2).loads.size() == 2);
+    CHECK(make_grid(9).loads.size() == 9);
+    CHECK_THROWS_AS(make_grid(1), Error);
+    CHECK_THROWS_AS(make_grid(10), Error);
+}
+
+// ---------------------------------------------------------------------------
+// Setup
+// ---------------------------------------------------------------------------
+TEST_CASE("levels are arithmetic on vdd") {
+    CHECK_THAT(evaluate_volts("vdd - vdd/3", 1.2), WithinAbs(0.8, 1e-12));
+    CHECK_THAT(evaluate_volts("vdd - vdd/12", 1.08), WithinAbs(0.99, 1e-12));
+    CHECK_THAT(evaluate_volts("-(0.5) + 2*vdd", 1.0), WithinAbs(1.5, 1e-12));
+    CHECK_THROWS_AS(evaluate_volts("vdd -", 1.2), Error);
+    CHECK_THROWS_AS(evaluate_volts("vcc/2", 1.2), Error);
+    CHECK_THROWS_AS(evaluate_volts("vdd/0", 1.2), Error);
+}
+
+TEST_CASE("functions and legal inputs are read as Liberty writes them") {
+    auto legal = Expression::parse("(A ^ AN) & (B ^ BN)");
+    CHECK(legal.evaluate({{"A", 1}, {"AN", 0}, {"B", 0}, {"BN", 1}}));
+    CHECK_FALSE(legal.evaluate({{"A", 1}, {"AN", 1}, {"B", 0}, {"BN", 1}}));
+    CHECK(Expression::parse("A'").evaluate({{"A", 0}}));
+    CHECK(Expression::parse("A B + C").evaluate({{"A", 0}, {"B", 1}, {"C", 1}}));
+    CHECK_FALSE(Expression::parse("A B + C").evaluate({{"A", 0}, {"B", 1}, {"C", 0}}));
+    CHECK(Expression::parse("A & B ^ C").evaluate({{"A", 1}, {"B", 1}, {"C", 0}}));
+    CHECK_FALSE(Expression::parse("A & B ^ C").evaluate({{"A", 0}, {"B", 1}, {"C", 0}}));
+    CHECK(Expression::parse("!A & B").verilog() == "(!A & B)");
+    CHECK(Expression::parse("A ^ B").names() == std::vector<std::string>{"A", "B"});
+    CHECK_THROWS_AS(Expression::parse("A &"), Error);
+    CHECK_THROWS_AS(Expression::parse("A $ B"), Error);
+    CHECK_THROWS_AS(Expression::parse("A").evaluate({{"B", 1}}), Error);
+}
+
+TEST_CASE("corners come from the limits that the configuration includes") {
+    auto setup = read_setup("tests/cases/characterise/signoff.toml", EFSTEER_SOURCE_DIR);
+    CHECK(setup.kit == "ihp-sg13g2");
+    REQUIRE(setup.corners.size() == 1);
+    CHECK(setup.corners[0].process == "tt");
+    CHECK(setup.corners[0].vdd == 1.2);
+    CHECK(setup.corners[0].temp == 25);
+    CHECK(setup.typical().name == "tt_1p20V_25C");
+    CHECK(setup.cells.at("efs_rc_test").levels.at("Z")[1] == "vdd - vdd/12");
+    CHECK(setup.cells.at("efs_rc_test").bias.at("VBN") == "open");
+}
+
+TEST_CASE("a missing corner fails") {
+    auto setup = read_setup("tests/cases/characterise/signoff.toml", EFSTEER_SOURCE_DIR);
+    CHECK_THROWS_WITH(setup.corner("ss_1p08V_125C"), ContainsSubstring("ss_1p08V_125C"));
+    Options options;
+    options.paths   = case_paths(scratch("corner"));
+    options.corners = {"ss_1p08V_125C"};
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("ss_1p08V_125C"));
+    CHECK_THROWS_AS(read_setup("tests/cases/characterise/no_such.toml", EFSTEER_SOURCE_DIR), Error);
+}
+
+TEST_CASE("a missing netlist or cell description or LEF fails naming it") {
+    auto paths = case_paths(scratch("missing"));
+    auto setup = read_setup(paths.config, paths.root);
+    CHECK_NOTHROW(load_cell(paths, setup, "efs_rc_test"));
+    CHECK_THROWS_WITH(load_cell(paths, setup, "efs_no_cell"), ContainsSubstring("efs_no_cell.toml"));
+
+    auto empty      = paths;
+    empty.extracted = "tests/cases/characterise/no_netlists";
+    CHECK_THROWS_WITH(load_cell(empty, setup, "efs_rc_test"), ContainsSubstring("efs_rc_test.spice"));
+
+    CHECK_THROWS_WITH(lef_area(kCases + "lef/efs_no_cell.lef", "efs_no_cell"), ContainsSubstring("efs_no_cell.lef"));
+    CHECK_THAT(lef_area(kCases + "lef/efs_rc_test.lef", "efs_rc_test"), WithinRel(1.92 * 7.56, 1e-12));
+    CHECK_THROWS_AS(lef_area(kCases + "lef/efs_rc_test.lef", "efs_rc_bias"), Error);
+
+    Options options;
+    options.paths     = paths;
+    options.paths.lef = "tests/cases/characterise/no_lef";
+    options.cells     = {"efs_rc_bias"};
+    options.points    = 2;
+    options.jobs      = 2;
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring(".lef"));
+}
+
+TEST_CASE("a kit named nokit fails") {
+    auto paths   = case_paths(scratch("nokit"));
+    paths.config = "tests/cases/characterise/signoff_nokit.toml";
+    Options options;
+    options.paths = paths;
+    CHECK_THROWS_AS(characterise(options), KitError);
+}
+
+TEST_CASE("a missing ngspice fails") {
+    std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", (kCases + "cells").c_str(), 1);
+    CHECK_THROWS_WITH(find_ngspice(), ContainsSubstring("ngspice"));
+    setenv("PATH", path.c_str(), 1);
+    CHECK_NOTHROW(find_ngspice());
+}
+
+// ---------------------------------------------------------------------------
+// Hand comparison: an RC cell through the whole flow
+// ---------------------------------------------------------------------------
+TEST_CASE("an RC cell characterises to its closed forms") {
+    std::string out = scratch("rc");
+    Options options;
+    options.paths  = case_paths(out);
+    options.points = 2;
+    options.jobs   = 2;
+    std::map<std::string, CellResult> results;
+    for (const auto& result : characterise(options)) results[result.cell] = result;
+    REQUIRE(results.size() == 3);
+    const auto& rc   = results.at("efs_rc_test");
+    const auto& bias = results.at("efs_rc_bias");
+    const auto& and2 = results.at("efs_rc_and2");
+
+    // R1 10k into C1 3f, CX 2f and the load; R2 20k into C2 3f and the load
+    Thresholds thresholds;
+    const double vdd = 1.2, swing = 0.4, ohms_z = 10e3, ohms_zn = 20e3;
+    REQUIRE(rc.sweeps.size() == 1);
+    const auto& sweep = rc.sweeps[0];
+    for (std::size_t k = 0; k < 4; ++k) {
+        double slew = rc.grid.slews[k / 2], load = rc.grid.loads[k % 2];
+        double ramp = thresholds.ramp(slew);
+        for (const auto& [output, tau] : {std::pair{"Z", ohms_z * (5e-15 + load)}, std::pair{"ZN", ohms_zn * (3e-15 + load)}}) {
+            double delay      = ramp_time(0.5, ramp, tau) - ramp / 2;
+            double transition = ramp_time(0.8, ramp, tau) - ramp_time(0.2, ramp, tau);
+            for (int edge : {0, 1}) {
+                INFO(output << " edge " << edge << " slew " << slew << " load " << load);
+                CHECK(sweep.outputs.at(output).rises[edge] == ((edge == 1) == (std::string(output) == "Z")));
+                CHECK_THAT(sweep.outputs.at(output).delay[edge][k], WithinRel(delay, 0.01));
+                CHECK_THAT(sweep.outputs.at(output).transition[edge][k], WithinRel(transition, 0.01));
+            }
+        }
+
+        // charge over swing; CX takes its charge from VDD as Z rises
+        for (int edge : {0, 1}) {
+            CHECK_THAT(sweep.capacitance.at("A")[edge][k], WithinRel(9e-15 + load, 0.01));
+            CHECK_THAT(sweep.capacitance.at("AN")[edge][k], WithinRel(7e-15 + load, 0.01));
+            double drawn = (edge ? -1 : 1) * 2e-15 * swing * vdd;
+            for (const char* output : {"Z", "ZN"})
+                CHECK_THAT(sweep.outputs.at(output).energy[edge][k], WithinAbs(drawn / 2 - 0.5 * load * vdd * vdd, 0.01e-15));
+        }
+    }
+
+    // AND2: a step into 10k and 5f where a pair crosses, if the other input is high
+    REQUIRE(and2.sweeps.size() == 4);
+    for (const auto& sweep : and2.sweeps) {
+        INFO(sweep.pin << " with " << sweep.side.begin()->first << "=" << sweep.side.begin()->second);
+        CHECK(sweep.switching == (sweep.side.begin()->second == 1));
+        if (!sweep.switching) {
+            // CXA 1f from VDD to A gives back 0.4 fC as A rises
+            double drawn = sweep.pin == "A" ? 1e-15 * swing * vdd : 0;
+            for (int edge : {0, 1})
+                for (double joules : sweep.quiet_energy[edge]) CHECK_THAT(joules, WithinAbs(edge ? -drawn : drawn, 0.005e-15));
+            continue;
+        }
+        // the ideal stage turns over within a few ps, which the default time step resolves to about 1%
+        for (std::size_t k = 0; k < 4; ++k) {
+            double tau = 10e3 * (5e-15 + and2.grid.loads[k % 2]);
+            for (int edge : {0, 1}) {
+                CHECK_THAT(sweep.outputs.at("Z").delay[edge][k], WithinRel(tau * std::log(2.0), 0.02));
+                CHECK_THAT(sweep.outputs.at("Z").transition[edge][k], WithinRel(tau * std::log(4.0), 0.02));
+            }
+        }
+    }
+    REQUIRE(and2.leakage.size() == 4);
+
+    // static power and small-signal capacitance
+    for (const auto& state : and2.leakage) CHECK_THAT(state.watts, WithinRel(vdd * vdd / 100e3, 0.001));
+    REQUIRE(rc.leakage.size() == 2);
+    for (const auto& state : rc.leakage) CHECK_THAT(state.watts, WithinRel(vdd * vdd / 100e3, 0.001));
+    REQUIRE(bias.leakage.size() == 1);
+    CHECK_THAT(bias.leakage[0].watts, WithinRel(vdd * vdd / 200e3 + vdd * vdd / 150e3 + 20e-6 * 20e-6 * 10e3, 0.001));
+    CHECK_THAT(rc.capacitance.at("VBN"), WithinRel(3e-15, 0.001));
+    CHECK_THAT(rc.capacitance.at("VRFP"), WithinRel(5e-15, 0.001));
+    CHECK_THAT(bias.capacitance.at("IREF"), WithinRel(30e-15, 0.001));
+
+    // the views
+    std::string lib = slurp(out + "/lib/efsteer_tt_1p20V_25C.lib");
+    CHECK(lib.rfind("/* Generated by efsteer characterise", 0) == 0);
+    CHECK_THAT(lib, ContainsSubstring("nom_voltage : 1.2;"));
+    CHECK_THAT(lib, ContainsSubstring("slew_lower_threshold_pct_fall : 20;"));
+    auto bias_cell = lib.substr(lib.find("cell (efs_rc_bias)"), lib.find("cell (efs_rc_test)") - lib.find("cell (efs_rc_bias)"));
+    CHECK_THAT(bias_cell, ContainsSubstring("pin (IREF)"));
+    CHECK_THAT(bias_cell, ContainsSubstring("area : 21.7728;"));
+    CHECK_THAT(bias_cell, !ContainsSubstring("timing ()"));
+    auto and2_cell = lib.substr(lib.find("cell (efs_rc_and2)"), lib.find("cell (efs_rc_bias)") - lib.find("cell (efs_rc_and2)"));
+    CHECK_THAT(and2_cell, ContainsSubstring("when : \"!B & BN\";"));
+    CHECK_THAT(and2_cell, ContainsSubstring("when : \"A & !AN & B & !BN\";"));
+    CHECK_THAT(and2_cell, ContainsSubstring("timing_sense : positive_unate;"));
+    CHECK_THAT(and2_cell, !ContainsSubstring("non_unate"));
+    std::string verilog = slurp(out + "/verilog/efs_rc_test.v");
+    CHECK(verilog.rfind("// Generated by efsteer characterise from", 0) == 0);
+    CHECK_THAT(verilog, ContainsSubstring("assign Z  = legal ? A : 1'bx;"));
+    CHECK_THAT(slurp(out + "/verilog/efs_rc_bias.v"), ContainsSubstring("output VBN;"));
+
+    // OpenSTA and Yosys read the library with no complaint
+    std::ofstream(out + "/read.tcl") << "read_liberty " << out << "/lib/efsteer_tt_1p20V_25C.lib\n"
+                                     << "puts \"CELLS [llength [get_lib_cells */*]]\"\nexit\n";
+    auto [sta, sta_status] = shell("sta -no_init -no_splash " + out + "/read.tcl");
+    CHECK(sta_status == 0);
+    CHECK_THAT(sta, ContainsSubstring("CELLS 3"));
+    CHECK_THAT(sta, !ContainsSubstring("Warning") && !ContainsSubstring("Error"));
+    auto [yosys, yosys_status] = shell("yosys -q -p \"read_liberty -lib " + out + "/lib/efsteer_tt_1p20V_25C.lib\"");
+    CHECK(yosys_status == 0);
+    CHECK(yosys.empty());
+}
+
+TEST_CASE("an output that moves against its function fails") {
+    Options options;
+    options.paths       = case_paths(scratch("swapped"));
+    options.paths.cells = "tests/cases/characterise/swapped";
+    options.points      = 2;
+    options.jobs        = 2;
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("where its function"));
+}
+
+TEST_CASE("results of an earlier run are kept and stale ones refused") {
+    Options options;
+    options.paths  = case_paths(scratch("kept"));
+    options.points = 2;
+    options.jobs   = 2;
+    characterise(options);
+
+    options.cells = {"efs_rc_bias"};
+    CHECK(characterise(options).size() == 1);
+    options.points = 3;
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("stale"));
+
+    auto path = options.paths.work + "/results/efs_rc_test.tt_1p20V_25C.json";
+    auto kept = from_json(slurp(path), path);
+    CHECK(from_json(to_json(kept), "again").sweeps[0].outputs.at("Z").delay == kept.sweeps[0].outputs.at("Z").delay);
+    CHECK_THROWS_AS(from_json(slurp(path).substr(0, 200), "cut"), Error);
+}
