@@ -201,7 +201,8 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
         cell.add("Metal1.drawing", pad, net);
         Coord via_y = (pad.y0 + pad.y1) / 2 / grid * grid;
 
-        if (!source_column || (!rail_source && !strap_source)) {
+        bool rail_drain = !source_column && rail_source && net == unit.source;
+        if (!rail_drain && (!source_column || (!rail_source && !strap_source))) {
             terminals.push_back({net, unit.name, {{cx, via_y}}, false, false, unit.row});
             continue;
         }
@@ -226,28 +227,32 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
     return terminals;
 }
 
-Unit rhigh_unit(const std::string& device, Coord width, Coord length, const std::string& end1, const std::string& end2,
-                const Rules& rules, const Template& frame) {
+Unit rhigh_array(const std::string& name, Coord width, Coord length, const std::vector<std::string>& segments,
+                 const std::vector<std::pair<std::string, std::string>>& ends, const Rules& rules, const Template& frame) {
+    if (segments.empty() || segments.size() != ends.size())
+        throw std::runtime_error(fmt::format("{}: a resistor array needs its segments and their ends", name));
     if (width < rules.nm("Rhi.a"))
-        throw std::runtime_error(fmt::format("{}: rhigh width {} nm is below Rhi.a", device, width));
+        throw std::runtime_error(fmt::format("{}: rhigh width {} nm is below Rhi.a", segments.front(), width));
     Unit unit;
-    unit.name     = device;
-    unit.device   = device;
+    unit.name     = name;
+    unit.device   = name;
     unit.row      = "res";
     unit.resistor = true;
     unit.finger   = width;
     unit.length   = length;
-    unit.source   = end1;
-    unit.drain    = end2;
-    unit.width    = width + 2 * rules.nm("Sal.c");
+    unit.segments = segments;
+    unit.ends     = ends;
+    unit.pitch    = width + 2 * rules.nm("Sal.c") + rules.nm("Sal.b");
+    unit.width    = static_cast<Coord>(segments.size()) * unit.pitch - rules.nm("Sal.b");
 
-    // the body stands between the ring's pSD and the NWell
+    // the bodies stand between the ring's pSD and the NWell
     Coord head = rules.nm("Cnt.d") + rules.nm("Cnt.a") + rules.nm("Rhi.d");
     Coord base = frame.ring_width / 2 + frame.ring_psd + rules.nm("pSD.b") + rules.nm("Rhi.c");
     Coord top  = base + 2 * head + length + rules.nm("Rhi.c");
     if (top > frame.nwell0)
         throw std::runtime_error(fmt::format("{}: an rhigh body of {:.3f} um does not fit below the NWell (at most {:.3f} um)",
-                                             device, to_um(length), to_um(frame.nwell0 - base - 2 * head - rules.nm("Rhi.c"))));
+                                             segments.front(), to_um(length),
+                                             to_um(frame.nwell0 - base - 2 * head - rules.nm("Rhi.c"))));
     return unit;
 }
 
@@ -255,27 +260,58 @@ std::vector<Terminal> draw_resistor(const Unit& unit, Coord x, const Rules& rule
     Coord contact = rules.nm("Cnt.a"), endcap = rules.nm("M1.c1"), grid = rules.grid();
     Coord head    = rules.nm("Cnt.d") + contact + rules.nm("Rhi.d");
     Coord base    = frame.ring_width / 2 + frame.ring_psd + rules.nm("pSD.b") + rules.nm("Rhi.c");
-    Coord px0     = x + rules.nm("Sal.c"), px1 = px0 + unit.finger;
     Coord body0   = base + head, body1 = body0 + unit.length, top = body1 + head;
-    Coord implant = rules.nm("Rhi.c"), extblock = rules.nm("Rhi.e");
+    Coord implant = rules.nm("Rhi.c"), extblock = rules.nm("Rhi.e"), salblock = rules.nm("Sal.c");
+    Coord half_metal = std::max(contact / 2 + endcap, rules.nm("V1.a") / 2 + rules.nm("V1.c"));
 
-    cell.add("GatPoly.drawing", {px0, base, px1, top});
-    cell.add("pSD.drawing", {px0 - implant, base - implant, px1 + implant, top + implant});
-    cell.add("nSD.drawing", {px0 - implant, base - implant, px1 + implant, top + implant});
-    cell.add("EXTBlock.drawing", {px0 - extblock, base - extblock, px1 + extblock, top + extblock});
-    cell.add("SalBlock.drawing", {px0 - rules.nm("Sal.c"), body0, px1 + rules.nm("Sal.c"), body1});
-    cell.add("PolyRes.drawing", {px0, body0, px1, body1});
-    cell.add("HeatRes.drawing", {px0, body0, px1, body1});
+    // series segments alternate, so a shared end meets its neighbour's head in Metal1
+    std::vector<bool> flipped(unit.segments.size(), false);
+    for (std::size_t index = 1; index < unit.segments.size(); ++index) {
+        const auto& previous = unit.ends[index - 1];
+        std::string previous_top = flipped[index - 1] ? previous.first : previous.second;
+        flipped[index] = unit.ends[index].first == previous_top;
+    }
 
     std::vector<Terminal> terminals;
-    Coord cx = (px0 + px1) / 2 / grid * grid;
-    Coord half_metal = std::max(contact / 2 + endcap, rules.nm("V1.a") / 2 + rules.nm("V1.c"));
-    for (auto [y0, net] : {std::pair<Coord, std::string>{base + rules.nm("Cnt.d"), unit.source},
-                           {body1 + rules.nm("Rhi.d"), unit.drain}}) {
-        cell.add("Cont.drawing", {cx - contact / 2, y0, cx + contact / 2, y0 + contact}, net);
-        Coord cy = y0 + contact / 2;
-        cell.add("Metal1.drawing", {px0 + 20, cy - half_metal, px1 - 20, cy + half_metal}, net);
-        terminals.push_back({net, unit.name, {{cx, cy}}, false, false, unit.row});
+    std::vector<Rect> heads;
+    std::vector<std::string> head_nets;
+    for (std::size_t index = 0; index < unit.segments.size(); ++index) {
+        Coord px0 = x + static_cast<Coord>(index) * unit.pitch + salblock, px1 = px0 + unit.finger;
+        cell.add("GatPoly.drawing", {px0, base, px1, top});
+        cell.add("pSD.drawing", {px0 - implant, base - implant, px1 + implant, top + implant});
+        cell.add("nSD.drawing", {px0 - implant, base - implant, px1 + implant, top + implant});
+        cell.add("EXTBlock.drawing", {px0 - extblock, base - extblock, px1 + extblock, top + extblock});
+        cell.add("SalBlock.drawing", {px0 - salblock, body0, px1 + salblock, body1});
+        cell.add("PolyRes.drawing", {px0, body0, px1, body1});
+        cell.add("HeatRes.drawing", {px0, body0, px1, body1});
+
+        Coord cx = (px0 + px1) / 2 / grid * grid;
+        auto [end1, end2] = unit.ends[index];
+        if (flipped[index]) std::swap(end1, end2);
+        for (auto [y0, net] : {std::pair<Coord, std::string>{base + rules.nm("Cnt.d"), end1},
+                               {body1 + rules.nm("Rhi.d"), end2}}) {
+            cell.add("Cont.drawing", {cx - contact / 2, y0, cx + contact / 2, y0 + contact}, net);
+            Coord cy = y0 + contact / 2;
+            Rect head_metal{px0 + 20, cy - half_metal, px1 - 20, cy + half_metal};
+            cell.add("Metal1.drawing", head_metal, net);
+
+            // a head beside a head of the same net is bridged in Metal1
+            bool bridged = false;
+            for (std::size_t other = 0; other < heads.size(); ++other)
+                if (head_nets[other] == net && heads[other].y0 == head_metal.y0 &&
+                    head_metal.x0 - heads[other].x1 <= unit.pitch) {
+                    cell.add("Metal1.drawing", {heads[other].x1, head_metal.y0, head_metal.x0, head_metal.y1}, net);
+                    for (auto& terminal : terminals)
+                        if (terminal.net == net && terminal.landings.front().y == cy) {
+                            terminal.landings.push_back({cx, cy});
+                            terminal.bridged = true;
+                        }
+                    bridged = true;
+                }
+            heads.push_back(head_metal);
+            head_nets.push_back(net);
+            if (!bridged) terminals.push_back({net, unit.segments[index], {{cx, cy}}, false, false, unit.row});
+        }
     }
     return terminals;
 }

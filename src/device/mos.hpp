@@ -26,6 +26,7 @@ struct Terminal {
     bool gate   = false;          // a gate bar that may be stretched along its track
     std::string row;
     Coord bar_x0 = 0, bar_x1 = 0; // Metal1 gate bar as drawn
+    bool bridged = false;         // joins resistor heads that need nothing more on their own
 };
 
 // A slice of a device in one row: fingers sharing one diffusion.
@@ -47,6 +48,10 @@ struct Unit {
     Coord poly_overhang  = 0;     // gate bar beyond the outer gate edges
     Coord bar_x0 = 0, bar_x1 = 0; // gate Metal1, from the left edge
 
+    // resistor arrays: segment names and their two ends, side by side
+    std::vector<std::string> segments;
+    std::vector<std::pair<std::string, std::string>> ends;
+
     std::string left_net() const { return source; }
     std::string right_net() const { return fingers % 2 == 0 ? source : drain; }
 };
@@ -56,9 +61,9 @@ std::vector<Unit> mos_units(const std::string& device, const std::string& row, b
                             int fingers, int units, const std::string& gate, const std::string& source,
                             const std::string& drain, const Rules& rules, const Template& frame);
 
-// A straight rhigh body with contact heads, standing across the NMOS rows.
-Unit rhigh_unit(const std::string& device, Coord width, Coord length, const std::string& end1, const std::string& end2,
-                const Rules& rules, const Template& frame);
+// Straight rhigh bodies of one size, side by side, standing across the NMOS rows.
+Unit rhigh_array(const std::string& name, Coord width, Coord length, const std::vector<std::string>& segments,
+                 const std::vector<std::pair<std::string, std::string>>& ends, const Rules& rules, const Template& frame);
 
 // Draws a unit at X into CELL and returns the terminals the router must reach.
 std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, const Template& frame, CellLayout& cell);

@@ -235,6 +235,12 @@ CellSpec read_cell_spec(const std::string& path) {
                 throw std::runtime_error(fmt::format("{}: a [[device]] needs a name, a row and units of 1 or more", path));
             spec.devices.push_back(device);
         }
+    if (const auto* rows = table["row"].as_array())
+        for (const auto& node : *rows) {
+            auto names = strings_of((*node.as_table())["order"]);
+            if (names.empty()) throw std::runtime_error(fmt::format("{}: a [[row]] needs an order", path));
+            spec.orders.push_back(names);
+        }
     for (const char* group : {"pair", "mirror"})
         if (const auto* entries = table[group].as_array())
             for (const auto& node : *entries) {

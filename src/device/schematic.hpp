@@ -63,6 +63,7 @@ struct CellSpec {
     std::vector<DeviceSpec> devices;
     std::vector<std::vector<std::string>> pairs;
     std::vector<std::vector<std::string>> mirrors;
+    std::vector<std::vector<std::string>> orders;  // left to right, a floorplan hint per row
 
     const PinSpec* pin(const std::string& name) const;
     const DeviceSpec* device(const std::string& name) const;

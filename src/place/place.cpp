@@ -34,7 +34,7 @@ std::vector<std::string> nets_of(const Unit& unit) {
 
 Placement place(const std::string& cell, const std::vector<Unit>& units,
                 const std::vector<std::vector<std::string>>& pairs, const Rules& rules, const Template& frame,
-                const PlaceOptions& options) {
+                const PlaceOptions& options, const std::vector<std::vector<std::string>>& orders) {
     Coord grid = rules.grid();
     for (const auto& unit : units)
         if (unit.width % grid || unit.share % grid)
@@ -61,6 +61,22 @@ Placement place(const std::string& cell, const std::vector<Unit>& units,
         solver.add(position + value(unit.width) + value(margin) <= width);
     }
 
+    // floorplan order: the rank of each unit in its order list
+    std::map<std::string, std::pair<std::size_t, std::size_t>> rank;
+    for (std::size_t list = 0; list < orders.size(); ++list) {
+        std::size_t position = 0;
+        for (const auto& name : orders[list]) {
+            bool found = false;
+            for (const auto& unit : units)
+                if (unit.name == name || unit.device == name ||
+                    std::find(unit.segments.begin(), unit.segments.end(), name) != unit.segments.end()) {
+                    if (!rank.count(unit.name)) rank[unit.name] = {list, position++};
+                    found = true;
+                }
+            if (!found) throw PlaceError(fmt::format("{}: row order names unknown device {}", cell, name));
+        }
+    }
+
     // no overlap; Act.b between separate diffusions, or a shared column
     Coord spacing = rules.nm("Act.b");
     for (std::size_t i = 0; i < units.size(); ++i)
@@ -75,9 +91,15 @@ Placement place(const std::string& cell, const std::vector<Unit>& units,
             const z3::expr& xa = x.at(a.name);
             const z3::expr& xb = x.at(b.name);
             Coord gap = a.resistor && b.resistor ? rules.nm("Sal.b") : spacing;
-            z3::expr apart = (xb >= xa + value(a.width + gap)) || (xa >= xb + value(b.width + gap));
-            if (may_merge(a, b, rules)) apart = apart || (xb == xa + value(a.width - a.share));
-            if (may_merge(b, a, rules)) apart = apart || (xa == xb + value(b.width - b.share));
+            auto ra = rank.find(a.name), rb = rank.find(b.name);
+            bool ordered = ra != rank.end() && rb != rank.end() && ra->second.first == rb->second.first;
+            bool a_first = ordered && ra->second.second < rb->second.second;
+            bool b_first = ordered && !a_first;
+            z3::expr apart = context.bool_val(false);
+            if (!b_first) apart = apart || (xb >= xa + value(a.width + gap));
+            if (!a_first) apart = apart || (xa >= xb + value(b.width + gap));
+            if (!b_first && may_merge(a, b, rules)) apart = apart || (xb == xa + value(a.width - a.share));
+            if (!a_first && may_merge(b, a, rules)) apart = apart || (xa == xb + value(b.width - b.share));
             solver.add(apart);
         }
 

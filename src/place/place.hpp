@@ -31,8 +31,9 @@ struct PlaceError : std::runtime_error {
 
 // PAIRS hold device names; each pair is mirrored about the centre line,
 // and a device split in two units is placed with both halves mirrored.
+// ORDERS list devices (or resistor segments) that keep their order from left to right.
 Placement place(const std::string& cell, const std::vector<Unit>& units,
                 const std::vector<std::vector<std::string>>& pairs, const Rules& rules, const Template& frame,
-                const PlaceOptions& options);
+                const PlaceOptions& options, const std::vector<std::vector<std::string>>& orders = {});
 
 }  // namespace efsteer

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <set>
 
 #include <fmt/format.h>
@@ -21,9 +22,28 @@ struct Stub {
     bool pin    = false;
     bool anchor = false;
     bool gate   = false;
+    bool riser  = false;            // from a bias track down or up to the net's own trunk
     std::string row;
     Coord bar_x0 = 0, bar_x1 = 0;
+    bool bridged = false;
 };
+
+// At most LIMIT landings, spread evenly over the sorted list, to keep the problem small.
+std::vector<Landing> thin(std::vector<Landing> landings, std::size_t limit) {
+    std::sort(landings.begin(), landings.end(), [](const Landing& a, const Landing& b) { return a.x < b.x; });
+    if (landings.size() <= limit) return landings;
+    std::vector<Landing> kept;
+    for (std::size_t i = 0; i < limit; ++i) kept.push_back(landings[i * (landings.size() - 1) / (limit - 1)]);
+    return kept;
+}
+
+// The LIMIT landings nearest to X.
+std::vector<Landing> nearest(std::vector<Landing> landings, Coord x, std::size_t limit) {
+    std::sort(landings.begin(), landings.end(),
+              [x](const Landing& a, const Landing& b) { return std::llabs(a.x - x) < std::llabs(b.x - x); });
+    if (landings.size() > limit) landings.resize(limit);
+    return landings;
+}
 
 int fixed_track(const std::string& net, const Template& frame) {
     if (net == "VBN") return frame.vbn_track;
@@ -63,39 +83,45 @@ std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals) {
 }
 
 Routing route(const std::string& cell_name, const std::vector<Terminal>& all_terminals, const std::vector<PinRequest>& pins,
-              const std::vector<Rect>& blocks, Coord width, const Rules& rules, const Template& frame, const RouteOptions& options, CellLayout& cell) {
+              const std::vector<Rect>& blocks, Coord width, const Rules& rules, const Template& frame,
+              const RouteOptions& options, CellLayout& cell) {
     Coord grid       = rules.grid();
+    Coord m1_space   = rules.nm("M1.b");
     Coord m2_width   = rules.nm("Mn.a");
     Coord m2_space   = rules.nm("Mn.b");
     Coord via1       = rules.nm("V1.a");
     Coord via2       = rules.nm("Vn.a");
     Coord reach      = std::max(via1, via2) / 2 + std::max(rules.nm("V1.c1"), rules.nm("Vn.c1"));
     Coord min_length = snap_up(static_cast<Coord>(std::ceil(rules.um("Mn.d") * 1e6 / m2_width)), grid);
+    Coord trunk_min  = snap_up(static_cast<Coord>(std::ceil(rules.um("Mn.d") * 1e6 / frame.bias_width)), grid);
+    Coord bar_half   = rules.nm("V1.a") / 2 + rules.nm("V1.c");
     Coord pin_length = 840;
     Coord edge       = snap_up((m2_space + 1) / 2, grid);
+    Coord pitch_x    = m2_width + m2_space;
     int first_track = 3, last_track = 13;
+    std::size_t landing_limit = 6;
 
-    // nets that need wiring
+    // ---- stubs of every net
     std::vector<Terminal> terminals = join_terminals(all_terminals);
     std::map<std::string, std::vector<Stub>> by_net;
     for (const auto& terminal : terminals) {
         if (terminal.landings.empty())
             throw RouteError(fmt::format("{}: terminal of {} on {} has no landing", cell_name, terminal.net, terminal.owner));
-        for (const auto& landing : terminal.landings)
-            if (landing.y != terminal.landings.front().y)
-                throw RouteError(fmt::format("{}: landings of {} differ in height", cell_name, terminal.owner));
-        Stub stub{terminal.net, terminal.owner, terminal.landings, false, terminal.anchor, terminal.gate, terminal.row,
-                  terminal.bar_x0, terminal.bar_x1};
+        Stub stub{terminal.net, terminal.owner, terminal.landings, false, terminal.anchor, terminal.gate, false,
+                  terminal.row, terminal.bar_x0, terminal.bar_x1, terminal.bridged};
         if (stub.gate) {
-            // the bar may be stretched along its track to any Metal2 track
-            Coord stretch = 8 * frame.site;
+            // the bar may be stretched along its track to a nearby Metal2 track
+            Coord stretch = 3 * frame.site, y = stub.landings.front().y;
+            std::vector<Landing> beyond;
             for (Coord x = frame.site / 2; x + frame.site / 2 <= width; x += frame.site)
-                if (x >= stub.bar_x0 - stretch && x <= stub.bar_x1 + stretch && std::none_of(stub.landings.begin(), stub.landings.end(), [&](const Landing& l) { return l.x == x; }))
-                    stub.landings.push_back({x, stub.landings.empty() ? frame.row(stub.row).gate_track : stub.landings.front().y});
+                if ((x >= stub.bar_x0 - stretch && x < stub.bar_x0) || (x > stub.bar_x1 && x <= stub.bar_x1 + stretch))
+                    beyond.push_back({x, y});
+            stub.landings = thin(stub.landings, landing_limit);
+            stub.landings.insert(stub.landings.end(), beyond.begin(), beyond.end());
         }
         by_net[terminal.net].push_back(stub);
     }
-    for (const auto& pin : pins) by_net[pin.net].push_back({pin.net, "pin", {}, true, false, false, "", 0, 0});
+    for (const auto& pin : pins) by_net[pin.net].push_back({pin.net, "pin", {}, true, false, false, false, "", 0, 0, false});
 
     // a net already whole in Metal1 needs nothing; its rail anchors serve as one terminal
     std::vector<Stub> stubs;
@@ -107,12 +133,35 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             if (kept.empty()) continue;
             Stub anchor = anchors.front();
             for (std::size_t i = 1; i < anchors.size(); ++i)
-                for (const auto& landing : anchors[i].landings)
-                    if (landing.y == anchor.landings.front().y) anchor.landings.push_back(landing);
+                anchor.landings.insert(anchor.landings.end(), anchors[i].landings.begin(), anchors[i].landings.end());
+            Coord centre = 0;
+            std::size_t count = 0;
+            for (const auto& stub : kept)
+                for (const auto& landing : stub.landings) {
+                    centre += landing.x;
+                    ++count;
+                }
+            if (count) anchor.landings = nearest(anchor.landings, centre / static_cast<Coord>(count), landing_limit);
             kept.push_back(anchor);
         }
-        if (kept.size() < 2 && fixed_track(net, frame) < 0)
+        int fixed = fixed_track(net, frame);
+        if (kept.size() == 1 && fixed < 0 && !kept.front().pin && kept.front().bridged) continue;
+        if (kept.size() < 2 && fixed < 0)
             throw RouteError(fmt::format("{}: net {} has one terminal only ({})", cell_name, net, kept.front().owner));
+        if (fixed >= 0) {
+            // a riser joins a trunk off the bias track to the bias track
+            Stub riser{net, "riser", {}, false, false, false, true, "", 0, 0, false};
+            Coord first = width, last = 0, reach_x = 4 * frame.site;
+            for (const auto& stub : kept)
+                for (const auto& landing : stub.landings) {
+                    first = std::min(first, landing.x);
+                    last  = std::max(last, landing.x);
+                }
+            for (Coord x = frame.site / 2; x + frame.site / 2 <= width; x += frame.site)
+                if (x >= first - reach_x && x <= last + reach_x) riser.landings.push_back({x, frame.track(fixed)});
+            riser.landings = thin(riser.landings, 2 * landing_limit);
+            kept.push_back(riser);
+        }
         nets.push_back(net);
         stubs.insert(stubs.end(), kept.begin(), kept.end());
     }
@@ -123,38 +172,40 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
     params.set("rlimit", options.rlimit);
     solver.set(params);
     auto value = [&](Coord nm) { return context.int_val(static_cast<int64_t>(nm / grid)); };
+    std::vector<std::pair<z3::expr, std::string>> required;
+    auto require = [&](const z3::expr& condition, const std::string& label) {
+        solver.add(condition);
+        required.emplace_back(condition, label);
+    };
 
-    // trunk track and extent of each net
-    std::map<std::string, z3::expr> track, low, high;
+    // ---- trunk of each net: a Metal3 track, or the net's own bias track
+    std::map<std::string, z3::expr> track, low, high, on_bias;
     for (const auto& net : nets) {
-        int fixed = fixed_track(net, frame);
-        z3::expr t = fixed >= 0 ? context.int_val(fixed) : context.int_const(("track_" + net).c_str());
-        if (fixed < 0) solver.add(t >= first_track && t <= last_track);
+        int fixed   = fixed_track(net, frame);
+        z3::expr t  = context.int_const(("track_" + net).c_str());
+        z3::expr lo = context.int_const(("low_" + net).c_str());
+        z3::expr hi = context.int_const(("high_" + net).c_str());
+        z3::expr own = fixed >= 0 ? (t == fixed) : context.bool_val(false);
+        require((t >= first_track && t <= last_track) || own, "track range of " + net);
+        require(lo >= value(edge) && hi <= value(width - edge), "trunk inside the cell: " + net);
+        require(own || hi - lo >= value(trunk_min), "trunk area: " + net);
         track.emplace(net, t);
-        z3::expr lo = fixed >= 0 ? value(0) : context.int_const(("low_" + net).c_str());
-        z3::expr hi = fixed >= 0 ? value(width) : context.int_const(("high_" + net).c_str());
-        if (fixed < 0) {
-            solver.add(lo >= value(edge) && hi <= value(width - edge));
-            solver.add(hi - lo >= value(snap_up(static_cast<Coord>(std::ceil(rules.um("Mn.d") * 1e6 / frame.bias_width)), grid)));
-        }
         low.emplace(net, lo);
         high.emplace(net, hi);
+        on_bias.emplace(net, own);
     }
 
-    // stub geometry
-    std::vector<z3::expr> xs, y0s, y1s;
-    std::vector<z3::expr> ups;
-    std::vector<int> choice_count;
-    std::vector<z3::expr> choices;
+    // ---- stub geometry; a riser exists only when its net leaves the bias track
+    std::vector<z3::expr> xs, y0s, y1s, ups, choices, active;
     for (std::size_t k = 0; k < stubs.size(); ++k) {
         const Stub& stub = stubs[k];
         z3::expr ty = track.at(stub.net) * value(frame.track_pitch);
+        active.push_back(stub.riser ? !on_bias.at(stub.net) : context.bool_val(true));
         if (stub.pin) {
             z3::expr column = context.int_const(fmt::format("column_{}", stub.net).c_str());
             int columns     = static_cast<int>(width / frame.site);
-            solver.add(column >= 0 && column < columns);
-            z3::expr px = column * value(frame.site) + value(frame.site / 2);
-            xs.push_back(px);
+            require(column >= 0 && column < columns, "pin column: " + stub.net);
+            xs.push_back(column * value(frame.site) + value(frame.site / 2));
             y0s.push_back(ty - value(pin_length / 2));
             y1s.push_back(ty + value(pin_length / 2));
             ups.push_back(context.bool_const(fmt::format("up_{}", stub.net).c_str()));
@@ -162,13 +213,15 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             continue;
         }
         z3::expr pick = context.int_const(fmt::format("pick_{}", k).c_str());
-        solver.add(pick >= 0 && pick < static_cast<int>(stub.landings.size()));
+        require(pick >= 0 && pick < static_cast<int>(stub.landings.size()), "landing of " + stub.owner);
         z3::expr px = value(stub.landings.back().x);
-        for (int i = static_cast<int>(stub.landings.size()) - 2; i >= 0; --i)
+        z3::expr vy = value(stub.landings.back().y);
+        for (int i = static_cast<int>(stub.landings.size()) - 2; i >= 0; --i) {
             px = z3::ite(pick == i, value(stub.landings[i].x), px);
-        Coord vy = stub.landings.front().y;
-        z3::expr lo = z3::ite(ty < value(vy), ty, value(vy)) - value(reach);
-        z3::expr hi = z3::ite(ty > value(vy), ty, value(vy)) + value(reach);
+            vy = z3::ite(pick == i, value(stub.landings[i].y), vy);
+        }
+        z3::expr lo   = z3::ite(ty < vy, ty, vy) - value(reach);
+        z3::expr hi   = z3::ite(ty > vy, ty, vy) + value(reach);
         z3::expr need = z3::ite(hi - lo < value(min_length), value(min_length) - (hi - lo), context.int_val(0));
         z3::expr half = need / 2;
         xs.push_back(px);
@@ -178,20 +231,20 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
         choices.push_back(pick);
     }
 
-    // rail bands and trunk extent
+    // ---- rail bands and trunk reach
     for (std::size_t k = 0; k < stubs.size(); ++k) {
-        solver.add(y0s[k] >= value(frame.band_low) && y1s[k] <= value(frame.band_vdd0));
         const std::string& net = stubs[k].net;
-        if (fixed_track(net, frame) < 0) {
-            solver.add(low.at(net) <= xs[k] - value(reach));
-            solver.add(high.at(net) >= xs[k] + value(reach));
-        }
+        std::string owner      = fmt::format("{} of {}", net, stubs[k].owner);
+        require(z3::implies(active[k], y0s[k] >= value(frame.band_low) && y1s[k] <= value(frame.band_vdd0)),
+                "rail bands: " + owner);
+        require(z3::implies(active[k] && !on_bias.at(net),
+                            low.at(net) <= xs[k] - value(reach) && high.at(net) >= xs[k] + value(reach)),
+                "trunk reach: " + owner);
     }
 
-    // Metal2 spacing between stubs, and the free track above or below each pin
-    Coord pitch_x = m2_width + m2_space;
+    // ---- Metal2 spacing between stubs, and the free track above or below each pin
     auto far_apart = [&](const Stub& a, const Stub& b) {
-        if (a.pin || b.pin) return false;
+        if (a.pin || b.pin || a.riser || b.riser) return false;
         for (const auto& la : a.landings)
             for (const auto& lb : b.landings)
                 if (std::llabs(la.x - lb.x) < pitch_x) return false;
@@ -202,54 +255,57 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             if (far_apart(stubs[i], stubs[j])) continue;
             z3::expr clear = (xs[i] - xs[j] >= value(pitch_x)) || (xs[j] - xs[i] >= value(pitch_x)) ||
                              (y0s[j] >= y1s[i] + value(m2_space)) || (y0s[i] >= y1s[j] + value(m2_space));
-            if (stubs[i].net == stubs[j].net) clear = clear || (xs[i] == xs[j]);
-            solver.add(clear);
+            // stubs of one net that overlap in height are bridged when drawn
+            if (stubs[i].net == stubs[j].net) clear = clear || (y0s[j] <= y1s[i] && y0s[i] <= y1s[j]);
+            require(z3::implies(active[i] && active[j], clear),
+                    fmt::format("Metal2 spacing: {} of {} and {} of {}", stubs[i].net, stubs[i].owner, stubs[j].net,
+                                stubs[j].owner));
             for (auto [p, q] : {std::pair<std::size_t, std::size_t>{i, j}, {j, i}}) {
                 if (!stubs[p].pin) continue;
-                solver.add((xs[p] - xs[q] >= value(pitch_x)) || (xs[q] - xs[p] >= value(pitch_x)) ||
-                           (ups[p] && y1s[q] + value(m2_space) <= y0s[p]) ||
-                           (!ups[p] && y0s[q] >= y1s[p] + value(m2_space)));
+                require(z3::implies(active[q], (xs[p] - xs[q] >= value(pitch_x)) || (xs[q] - xs[p] >= value(pitch_x)) ||
+                                                   (ups[p] && y1s[q] + value(m2_space) <= y0s[p]) ||
+                                                   (!ups[p] && y0s[q] >= y1s[p] + value(m2_space))),
+                        fmt::format("free track of pin {} against {} of {}", stubs[p].net, stubs[q].net, stubs[q].owner));
             }
         }
 
-    // stretched gate bars on one track keep Metal1 spacing
+    // ---- stretched gate bars on one track keep Metal1 spacing
     std::vector<z3::expr> bar0s, bar1s;
     for (std::size_t k = 0; k < stubs.size(); ++k) {
         bar0s.push_back(z3::ite(xs[k] - value(reach) < value(stubs[k].bar_x0), xs[k] - value(reach), value(stubs[k].bar_x0)));
         bar1s.push_back(z3::ite(xs[k] + value(reach) > value(stubs[k].bar_x1), xs[k] + value(reach), value(stubs[k].bar_x1)));
     }
-    Coord m1_space = rules.nm("M1.b");
     for (std::size_t i = 0; i < stubs.size(); ++i)
         for (std::size_t j = i + 1; j < stubs.size(); ++j) {
             if (!stubs[i].gate || !stubs[j].gate || stubs[i].row != stubs[j].row || stubs[i].net == stubs[j].net) continue;
-            solver.add(bar0s[j] >= bar1s[i] + value(m1_space) || bar0s[i] >= bar1s[j] + value(m1_space));
+            require(bar0s[j] >= bar1s[i] + value(m1_space) || bar0s[i] >= bar1s[j] + value(m1_space),
+                    fmt::format("gate bars: {} of {} and {} of {}", stubs[i].net, stubs[i].owner, stubs[j].net,
+                                stubs[j].owner));
         }
-
-    Coord bar_half = rules.nm("V1.a") / 2 + rules.nm("V1.c");
     for (std::size_t k = 0; k < stubs.size(); ++k) {
         if (!stubs[k].gate) continue;
         Coord ty = stubs[k].landings.front().y;
         for (const auto& block : blocks) {
             if (block.y0 >= ty + bar_half + m1_space || block.y1 <= ty - bar_half - m1_space) continue;
-            solver.add(bar0s[k] >= value(block.x1 + m1_space) || bar1s[k] <= value(block.x0 - m1_space));
+            require(bar0s[k] >= value(block.x1 + m1_space) || bar1s[k] <= value(block.x0 - m1_space),
+                    "gate bar against a resistor head: " + stubs[k].owner);
         }
     }
 
-    // Metal3 trunks that share a track
+    // ---- Metal3 trunks that share a track
     for (std::size_t i = 0; i < nets.size(); ++i)
         for (std::size_t j = i + 1; j < nets.size(); ++j) {
             const auto &a = nets[i], &b = nets[j];
-            if (fixed_track(a, frame) >= 0 && fixed_track(b, frame) >= 0) continue;
-            solver.add(track.at(a) != track.at(b) || low.at(b) >= high.at(a) + value(m2_space) ||
-                       low.at(a) >= high.at(b) + value(m2_space));
+            require(on_bias.at(a) || on_bias.at(b) || track.at(a) != track.at(b) ||
+                        low.at(b) >= high.at(a) + value(m2_space) || low.at(a) >= high.at(b) + value(m2_space),
+                    fmt::format("trunks of {} and {}", a, b));
         }
 
-    // wirelength
+    // ---- wirelength
     z3::expr cost = context.int_val(0);
-    for (const auto& net : nets)
-        if (fixed_track(net, frame) < 0) cost = cost + (high.at(net) - low.at(net));
+    for (const auto& net : nets) cost = cost + z3::ite(on_bias.at(net), context.int_val(0), high.at(net) - low.at(net));
     for (std::size_t k = 0; k < stubs.size(); ++k) {
-        cost = cost + (y1s[k] - y0s[k]);
+        cost = cost + z3::ite(active[k], y1s[k] - y0s[k], context.int_val(0));
         if (stubs[k].gate) cost = cost + (bar1s[k] - bar0s[k]);
     }
     solver.minimize(cost);
@@ -261,29 +317,59 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
         if (statistics.key(i) == "rlimit count")
             routing.rlimit_used = statistics.is_uint(i) ? statistics.uint_value(i)
                                                         : static_cast<unsigned long long>(statistics.double_value(i));
-    if (result == z3::unsat) throw RouteError(fmt::format("{}: routing is unsat", cell_name));
+    if (result == z3::unsat) {
+        // name the constraints that clash, from a core of the same problem
+        z3::solver core_solver(context);
+        z3::params core_params(context);
+        core_params.set("rlimit", options.rlimit);
+        core_solver.set(core_params);
+        z3::expr_vector assumptions(context);
+        for (std::size_t i = 0; i < required.size(); ++i) {
+            z3::expr flag = context.bool_const(fmt::format("c{}", i).c_str());
+            core_solver.add(z3::implies(flag, required[i].first));
+            assumptions.push_back(flag);
+        }
+        std::string clash;
+        if (core_solver.check(assumptions) == z3::unsat) {
+            auto core = core_solver.unsat_core();
+            for (unsigned i = 0; i < core.size() && i < 12; ++i)
+                clash += "\n  " + required.at(std::stoul(core[i].to_string().substr(1))).second;
+        }
+        throw RouteError(fmt::format("{}: routing is unsat{}", cell_name, clash));
+    }
     if (result == z3::unknown)
-        throw RouteError(fmt::format("{}: routing undecided ({}) after rlimit {}", cell_name, Z3_optimize_get_reason_unknown(context, solver),
-                                     options.rlimit));
+        throw RouteError(fmt::format("{}: routing undecided ({}) after rlimit {}", cell_name,
+                                     Z3_optimize_get_reason_unknown(context, solver), options.rlimit));
 
-    // draw
+    // ---- draw
     z3::model model = solver.get_model();
-    auto read = [&](const z3::expr& e) { return model.eval(e, true).get_numeral_int64() * grid; };
+    auto read    = [&](const z3::expr& e) { return model.eval(e, true).get_numeral_int64() * grid; };
+    auto holds   = [&](const z3::expr& e) { return model.eval(e, true).is_true(); };
     Coord half_m2 = m2_width / 2, half_v1 = via1 / 2, half_v2 = via2 / 2, half_m3 = frame.bias_width / 2;
     for (const auto& net : nets) {
         int t = static_cast<int>(model.eval(track.at(net), true).get_numeral_int64());
         routing.track[net] = t;
-        if (fixed_track(net, frame) >= 0) continue;
+        if (holds(on_bias.at(net))) continue;
         Coord ty = frame.track(t);
         cell.add("Metal3.drawing", {read(low.at(net)), ty - half_m3, read(high.at(net)), ty + half_m3}, net);
     }
+    // a via beside one of its own net on a bridged stub is left out
+    std::vector<std::pair<std::string, Landing>> placed;
+    Coord via_room = std::max(via1 + rules.nm("V1.b"), via2 + rules.nm("Vn.b"));
+    auto add_via = [&](const std::string& layer, const std::string& net, Coord x, Coord y, Coord half) {
+        for (const auto& [key, at] : placed)
+            if (key == layer + net && at.y == y && std::llabs(at.x - x) < via_room) return;
+        placed.push_back({layer + net, {x, y}});
+        cell.add(layer, {x - half, y - half, x + half, y + half}, net);
+    };
     for (std::size_t k = 0; k < stubs.size(); ++k) {
         const Stub& stub = stubs[k];
+        if (!holds(active[k])) continue;
         Coord x = read(xs[k]), y0 = read(y0s[k]), y1 = read(y1s[k]);
         Coord ty = frame.track(routing.track.at(stub.net));
         Rect m2{x - half_m2, y0, x + half_m2, y1};
         cell.add("Metal2.drawing", m2, stub.net);
-        cell.add("Via2.drawing", {x - half_v2, ty - half_v2, x + half_v2, ty + half_v2}, stub.net);
+        add_via("Via2.drawing", stub.net, x, ty, half_v2);
         if (stub.pin) {
             routing.pin_column[stub.net] = static_cast<int>((x - frame.site / 2) / frame.site);
             std::string direction;
@@ -293,14 +379,25 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             cell.labels.push_back({"Metal2.text", x, ty, stub.net});
             continue;
         }
-        Coord vy = stub.landings.front().y;
+        Coord vy = stub.landings.at(static_cast<std::size_t>(model.eval(choices[k], true).get_numeral_int64())).y;
+        if (stub.riser) {
+            add_via("Via2.drawing", stub.net, x, vy, half_v2);
+            continue;
+        }
         if (stub.gate) {
-            Coord bar_half = rules.nm("V1.a") / 2 + rules.nm("V1.c");
             Coord b0 = read(bar0s[k]), b1 = read(bar1s[k]);
             if (b0 < stub.bar_x0 || b1 > stub.bar_x1) cell.add("Metal1.drawing", {b0, vy - bar_half, b1, vy + bar_half}, stub.net);
         }
-        cell.add("Via1.drawing", {x - half_v1, vy - half_v1, x + half_v1, vy + half_v1}, stub.net);
+        add_via("Via1.drawing", stub.net, x, vy, half_v1);
     }
+    for (std::size_t i = 0; i < stubs.size(); ++i)
+        for (std::size_t j = i + 1; j < stubs.size(); ++j) {
+            if (stubs[i].net != stubs[j].net || !holds(active[i]) || !holds(active[j])) continue;
+            Coord xi = read(xs[i]), xj = read(xs[j]);
+            Coord low_top = std::max(read(y0s[i]), read(y0s[j])), high_bottom = std::min(read(y1s[i]), read(y1s[j]));
+            if (xi == xj || std::llabs(xi - xj) >= pitch_x || low_top > high_bottom) continue;
+            cell.add("Metal2.drawing", {std::min(xi, xj) - half_m2, low_top, std::max(xi, xj) + half_m2, high_bottom}, stubs[i].net);
+        }
     routing.wirelength = read(cost);
     return routing;
 }

@@ -12,7 +12,7 @@
 namespace efsteer {
 
 struct RouteOptions {
-    unsigned rlimit = 100000000;  // z3 resource count, never a time
+    unsigned rlimit = 400000000;  // z3 resource count, never a time
 };
 
 // A signal port drawn as a Metal2 pin on a Metal2 track.

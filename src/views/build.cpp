@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "views/build.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 #include <fmt/format.h>
@@ -24,7 +25,7 @@ std::string lef_direction(const PinSpec& pin) {
 }  // namespace
 
 std::vector<Unit> cell_units(const Schematic& schematic, const CellSpec& spec, const Rules& rules, const Template& frame) {
-    std::vector<Unit> units;
+    std::vector<Unit> units, arrays;
     for (const auto& element : schematic.elements) {
         const DeviceSpec* device = spec.device(element.name);
         if (!device) throw std::runtime_error(fmt::format("{}: device {} has no [[device]] entry", spec.cell, element.name));
@@ -42,13 +43,28 @@ std::vector<Unit> cell_units(const Schematic& schematic, const CellSpec& spec, c
                                   device->units, gate, source, drain, rules, frame);
             units.insert(units.end(), made.begin(), made.end());
         } else if (element.model == "rhigh") {
-            units.push_back(rhigh_unit(element.name, nm_of(element, "w"), nm_of(element, "l"), element.nets[0],
-                                       element.nets[1], rules, frame));
+            if (element.nets.size() != 3 || element.nets[2] != "VSS")
+                throw std::runtime_error(fmt::format("{}: the body of {} must be VSS", spec.cell, element.name));
+            Coord width = nm_of(element, "w"), length = nm_of(element, "l");
+            auto array  = std::find_if(arrays.begin(), arrays.end(), [&](const Unit& unit) {
+                return unit.finger == width && unit.length == length;
+            });
+            std::vector<std::string> segments = {element.name};
+            std::vector<std::pair<std::string, std::string>> ends = {{element.nets[0], element.nets[1]}};
+            if (array != arrays.end()) {
+                segments.insert(segments.begin(), array->segments.begin(), array->segments.end());
+                ends.insert(ends.begin(), array->ends.begin(), array->ends.end());
+                *array = rhigh_array(array->name, width, length, segments, ends, rules, frame);
+            } else {
+                arrays.push_back(rhigh_array(fmt::format("rhigh_{}", arrays.size() + 1), width, length, segments, ends,
+                                             rules, frame));
+            }
         } else {
             throw std::runtime_error(fmt::format("{}: device model {} is not drawn by efsteer", spec.cell, element.model));
         }
     }
     for (const auto& device : spec.devices) schematic.element(device.name);
+    units.insert(units.end(), arrays.begin(), arrays.end());
     return units;
 }
 
@@ -62,7 +78,7 @@ BuildResult build_cell(const std::string& name, const Rules& rules, const Templa
 
     BuildResult result;
     std::vector<Unit> units = cell_units(schematic, spec, rules, frame);
-    result.placement        = place(name, units, spec.pairs, rules, frame, options.place);
+    result.placement        = place(name, units, spec.pairs, rules, frame, options.place, spec.orders);
 
     CellLayout& cell = result.layout;
     cell.name = name;
