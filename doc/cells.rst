@@ -1,0 +1,90 @@
+==========================
+efsteer cells: generation
+==========================
+
+1. Flow
+=======
+
+``efsteer cells`` draws every cell from its sized schematic
+(``cells/CELL.sp``) and its description (``cells/CELL.toml``) in the frame of
+doc/template.rst. It reads the kit's deck values and layer map at run time,
+places the devices with z3, routes the nets with z3, and writes
+``build/gds/CELL.gds`` with the tool's own stream writer and
+``build/lef/CELL.lef`` with ``build/lef/efsteer_site.lef``. ``efsteer cdl``
+writes ``build/cdl/CELL.cdl`` from the same schematics. ``make update-views``
+copies the rebuilt LEF, CDL, Liberty and Verilog over the committed views.
+
+2. Devices
+==========
+
+A MOS device is split into units of whole fingers. A unit shares one
+diffusion, with a source column at each end when its finger count is even.
+Gate fingers are joined by a GatPoly bar on the row's gate track, under a
+Metal1 bar that reaches every source column. Drain columns leave the row on
+Metal2. Source columns of the tail row tie to VSS and those of the load row
+to VDD in Metal1. In the lower and upper rows the sources join on a Metal1
+strap below the row.
+
+Resistors of one size (rhigh) form an array of upright bodies across the three
+NMOS rows. Series segments alternate in direction, so that a shared end meets
+its neighbour's head and is bridged in Metal1.
+
+3. Placement
+============
+
+Each unit has an x position in 5 nm steps. Units of one row keep Act.b apart,
+or share their facing source column when both the column's net and the gate
+net agree. Resistor arrays keep Sal.b from each other. Each ``[[pair]]`` is
+mirrored about the vertical centre line, and a device in two units is placed
+with both halves mirrored (common centroid). A ``[[row]]`` entry gives a
+left-to-right order that the placer keeps, as a floorplan hint for large
+cells. The objective is lexicographic: the width in sites, then the summed
+span of every row, then the half-perimeter wirelength over unit centres.
+
+4. Routing
+==========
+
+Each net gets a trunk on one Metal3 track (tracks 3 to 13), and each of its
+terminals reaches the trunk by a vertical Metal2 stub with a Via1 at the
+device and a Via2 at the trunk. A gate bar may be stretched along its track to
+a nearby Metal2 track where its stub finds room. VBN and VRFP may use their
+bias tracks as trunks, or a trunk of their own joined to the bias track by a
+riser. Signal pins are Metal2 stubs of 0.84 um on a Metal2 track, with the
+track kept free of other Metal2 to the top or the bottom of the cell. The
+constraints are Mn.b between stubs, M1.b between stretched gate bars and
+resistor heads, Mn.b between trunks on one track, the rail bands of T13 and
+the area rules. The objective is the summed length of trunks, stubs and
+stretched bars. When the problem is unsat, the error names the clashing
+constraints from an unsat core.
+
+5. Resource counts
+==================
+
+Placement and routing run under a z3 resource count (``rlimit``), never a
+time-out. unsat, unknown or an exhausted count stops the build with the
+cell's name. The counts below were printed by ``build/efsteer cells`` on the
+committed sources. The defaults are 50,000,000 for placement and 400,000,000
+for routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Width (um)
+     - Placement rlimit used
+     - Routing rlimit used
+   * - efs_bias
+     - 116
+     - 55.68
+     - 131,506
+     - 72,471,240
+   * - efs_buf_1
+     - 22
+     - 10.56
+     - 40,248
+     - 37,928,197
+
+The routing count of efs_bias grows steeply with the number of candidate
+landings. Each stub therefore keeps at most six landings on its own metal,
+and a gate bar may stretch three sites beyond its ends.
