@@ -41,12 +41,23 @@ TEST_CASE("two crossing nets route on separate tracks") {
     CHECK(routing.rlimit_used > 0);
 }
 
-TEST_CASE("more full-width nets than tracks is unroutable and fails") {
+TEST_CASE("two nets that land on one spot are unroutable and fail naming the clash") {
     Rules rules    = kit_rules();
     Template frame = Template::derive(rules);
     CellLayout cell;
-    CHECK_THROWS_AS(route("twelve_nets", crossing_nets(12, frame), {}, {}, 20 * frame.site, rules, frame, RouteOptions{}, cell),
-                    RouteError);
+    Coord y = frame.row("lower").active1 - 300;
+    std::vector<Terminal> clashing = {{"n0", "left", {{2400, y}}, false, false, "lower"},
+                                      {"n0", "right", {{7200, y}}, false, false, "lower"},
+                                      {"n1", "left", {{2400 + 200, y}}, false, false, "lower"},
+                                      {"n1", "right", {{7200 - 200, y}}, false, false, "lower"}};
+    try {
+        route("clash_cell", clashing, {}, {}, 20 * frame.site, rules, frame, RouteOptions{}, cell);
+        FAIL("two stubs 0.2 um apart were routed");
+    } catch (const RouteError& error) {
+        std::string message = error.what();
+        CHECK(message.find("clash_cell: routing is unsat") != std::string::npos);
+        CHECK(message.find("Metal2 spacing") != std::string::npos);
+    }
 }
 
 TEST_CASE("an exhausted resource count stops the routing with the cell's name") {

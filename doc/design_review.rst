@@ -1,0 +1,192 @@
+=====================================
+efsteer design review: findings table
+=====================================
+
+1. Plan review, revision 1
+==========================
+
+Revision 1 of the plan was reviewed against the requirements, and revision 2
+carries the fixes. The table below keeps every finding with its failing case,
+its severity, the fix or the reason for none, and the test or run that covers
+it in this repository. A finding whose part is not built yet names the row of
+``signoff/pending`` that keeps it open. Check names are those of
+``signoff run signoff/efsteer.toml``, and spec rows are those of
+``signoff/efsteer.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - efs_and2_1 with A = B = 1: the conducting lower device has VDS of
+       75 to 83 mV against a VDSAT of 0.26 V, so a saturation rule on the
+       lower pair fails by 0.23 V.
+     - serious
+     - Both stack levels take the same input levels. The lower pair is judged
+       by mid-swing gain and VSR, and only the tail keeps a headroom rule.
+       Pairs 4 um, tail 8 um by 0.5 um.
+     - For efs_buf_1, the spec rows buf_gain_a, buf_vsr and buf_headroom at
+       tt_1p20V_25C and ss_1p08V_125C. The AND2 rows stay open with the cell
+       (``efsteer:spec:and2_*``, ``brief:cell:efs_and2_1``).
+   * - R2
+     - efs_and2_1 at ss swings 15% below the buffer and a one-level replica,
+       because its tail sees a lower VDS. AND2 driving AND2 gives VSR 0.937.
+     - serious
+     - The replica in efs_bias is a two-level half cell, and efs_buf_1 has an
+       always-on lower device (XN0), so every tail sees the replica's VDS.
+     - Spec rows buf_swing and buf_vsr (VSR with the input at a two-level
+       cell's levels). AND2 rows open with the cell.
+   * - R3
+     - The 1 um by 0.13 um load is near the triode edge, so a local supply
+       drop moves the low level. No load size meets both the tt swing and the
+       ss VRFP floor.
+     - serious
+     - Stated as a property of the design. The grid bounds the rail drop, a
+       bench holds swing under a 10 mV rail offset, and the OTA reaches
+       0.10 V with a VRFP floor of 0.12 V.
+     - Spec rows buf_swing_rail_offset and bias_vrfp (at -40 C and 125 C,
+       1.08 V and 1.32 V).
+   * - R4
+     - The replica loop gain is 3.6 at ss and 8.2 at ff and -40 C, so a loop
+       set for 60 degrees at ss keeps about 27 degrees cold and fast.
+     - serious
+     - Decoupling sized for the cold, fast case. The bias benches sweep
+       temperature and supply at each corner.
+     - Spec rows bias_phase_margin and bias_settle at 1 and 64 tails over the
+       sweep. The ff corner itself is open (``brief:corner:ff``).
+   * - R5
+     - Template of revision 1: gate contacts off the tracks, ring pSD 0.27
+       from a tail gate, PMOS pSD enclosure 0.18, no room for the PMOS gate
+       contact.
+     - serious
+     - Rows re-derived from one contact stack. efsteer derives them from the
+       deck at run time and refuses a deck that no longer fits.
+     - signoff drc of every cell; unit tests ``template rows follow from the
+       deck`` and ``a deck value just past the frame's room fails``.
+   * - R6
+     - A routed block below full utilisation leaves VDD, VBN and VRFP
+       continuous only by abutment, so gaps open the routed LVS.
+     - serious
+     - The flow's power step draws rails and bias tracks along every row and
+       straps them on Metal4 through the bands of T13.
+     - Not built. ``efsteer:routed`` and ``brief:block:routed`` stay on the
+       pending list.
+   * - R7
+     - 64 drive-1 tails in one row fed from the row ends drop 55 mV on VDD
+       and 35 mV on VSS mid-row.
+     - serious
+     - Metal4 straps every 24 sites keep a row segment under 0.3 mA and
+       1 mV.
+     - The hand calculation waits for the flow's strap pitch
+       (``brief:block:routed``). The buf_swing_rail_offset row covers the
+       cell side.
+   * - R8
+     - Characterisation at 5 by 5 points over 12 cells needs about
+       89 core-minutes, beyond the CI budget on 2 cores.
+     - serious
+     - One deck per input pin and side state with every point in it, scalar
+       constraints first, budget in core-minutes, tables shrink first on
+       2 cores.
+     - ``efsteer characterise`` prints core-seconds per cell and corner
+       (doc/characterisation.rst); CI time of each landing.
+   * - R9
+     - z3 routing of the demonstrator as one grid-flow problem has about
+       865,000 Booleans and gave no answer for 12 nets in 60 s.
+     - serious
+     - Cells route by track assignment under a resource count. The
+       demonstrator routes net by net.
+     - ``efsteer cells`` prints the rlimit used by each placement and
+       routing (doc/cells.rst); unit test ``two nets that land on one spot
+       are unroutable and fail naming the clash``. Demonstrator not built
+       (``brief:demo:compressor``).
+   * - R10
+     - The z3 spacing fault can pass unseen, since Act.b binds only between
+       separate diffusions in one row.
+     - minor
+     - The fault loosens Act.b, and a unit test shows that the patched
+       placement differs.
+     - The ``[[fault]]`` entry of tests/faults/z3_spacing_loosened.patch
+       (must fail drc) and unit test ``the planted spacing fault changes the
+       placement of efs_buf_1``.
+   * - R11
+     - A two-level tree of A, B and C alone cannot form MAJ3 for efs_fa_1.
+     - minor
+     - The adder is three two-level stages.
+     - Not built (``brief:cell:efs_fa_1``).
+   * - R12
+     - Verilog written by two steps made a clean rebuild depend on step
+       order.
+     - minor
+     - Only ``efsteer characterise`` writes Verilog.
+     - signoff rebuilt check on verilog/*.v.
+   * - R13
+     - Starting VBN values were too low (0.47 V gives 42.8 uA).
+     - minor
+     - VBN comes from the mirror and is never typed in.
+     - Spec row bias_vbn.
+   * - R14
+     - A router with Metal1 and Metal2 only could not reach pins behind the
+       LEF obstruction.
+     - minor
+     - Each pin's Metal2 track is free to the top or bottom of the cell and
+       open in the LEF (T11).
+     - The router's free-column constraint and the signoff lef check. The
+       demonstrator build is open (``brief:demo:compressor``).
+   * - R15
+     - A 60 kOhm rppd divider fixes the bias cell's width.
+     - minor
+     - rhigh divider, with pSD allowed over resistor bodies.
+     - signoff drc and lvs of efs_bias.
+   * - R16
+     - The 71 ps AND2 delay of the plan was the B to Z arc.
+     - minor
+     - Delay figures removed until measured on extracted cells.
+     - Stretch row buf_delay; AND2 rows open with the cell.
+   * - R17
+     - The AND2 tail had 47 mV of headroom at ss.
+     - minor
+     - Tail widened to 8 um by 0.5 um.
+     - Spec row buf_headroom.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised the cases below.
+Each was checked against the design as built. The table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 48
+
+   * - No.
+     - Case
+     - Outcome
+     - Fix, or where it stays open
+   * - 1
+     - Cells placed one site apart leave the rings' Activ 0.18 apart, below
+       Act.b (0.21), and nothing fills the gap.
+     - open
+     - The case holds for the frame as drawn. The rule (abut, or leave two
+       sites or more) is written in doc/template.rst section 4. A filler
+       cell and a routed block with a one-site gap are not built, and the
+       case stays under ``brief:block:routed``.
+   * - 2
+     - The two VSS rails cannot be joined by metal inside a cell without
+       crossing VDD or entering a rail band of T13.
+     - fixed
+     - T3 now joins the rails inside a cell through the ptap ring's side
+       segments, and leaves the metal link to the block's Metal4 straps.
+       The signoff configuration declares VSS as joined by the level above.
+       No in-cell link exists for a VDD strap to land on.
+   * - 3
+     - Swing mismatch over 30 samples is first checked after every cell is
+       drawn, and the load is small enough that it may fail.
+     - open
+     - The spec row buf_swing_mismatch runs 30 mismatch samples of efs_buf_1
+       with its efs_bias fixture on every signoff run. A sizing target in
+       ``efsteer size`` is not built (``brief:sizing:efsteer_size``).
