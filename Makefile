@@ -10,7 +10,7 @@ CORNERS  := tt_1p20V_25C ss_1p08V_125C
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all tool views extract characterise update-views unit signoff test clean
+.PHONY: all tool views extract characterise update-views unit signoff test clean $(addprefix cell-,$(CELLS))
 
 all: tool views extract characterise
 
@@ -20,9 +20,15 @@ tool:
 	cmake --build $(BUILD) -j $(JOBS)
 
 # ---- views rebuilt from source into build/
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+
 views: tool
 	$(EFSTEER) cdl --out $(BUILD)/cdl
-	$(EFSTEER) cells --out $(BUILD)
+	$(MAKE) -j $(JOBS) $(addprefix cell-,$(CELLS))
+
+# One z3 run a cell, so cells build side by side.
+cell-%:
+	$(EFSTEER) cells $* --out $(BUILD)
 
 extract: views
 	signoff extract $(CONFIG)

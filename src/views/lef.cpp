@@ -4,6 +4,7 @@
 #include "views/lef.hpp"
 
 #include <algorithm>
+#include <cstdio>
 #include <fstream>
 #include <map>
 #include <set>
@@ -12,6 +13,7 @@
 #include <tuple>
 
 #include <fmt/format.h>
+#include <unistd.h>
 
 namespace efsteer {
 
@@ -51,12 +53,15 @@ void check_site(const Site& site) {
         throw std::runtime_error(fmt::format("site {} has no area ({} by {} nm)", site.name, site.width, site.height));
 }
 
+// Writes beside the target and renames, so cells built side by side never see half a site LEF.
 void write_text(const std::string& text, const std::string& path) {
-    std::ofstream out(path);
+    std::string partial = fmt::format("{}.{}.part", path, static_cast<long>(::getpid()));
+    std::ofstream out(partial);
     if (!out) throw std::runtime_error(fmt::format("cannot open {} for writing", path));
     out << text;
     out.close();
     if (!out) throw std::runtime_error(fmt::format("cannot write {}", path));
+    if (std::rename(partial.c_str(), path.c_str()) != 0) throw std::runtime_error(fmt::format("cannot write {}", path));
 }
 
 bool overlaps(const Rect& a, const Rect& b) {
