@@ -27,8 +27,6 @@ Coord pad_width(const Rules& rules) {
     return snap_up(static_cast<Coord>(std::ceil(std::sqrt(rules.um("M1.d")) * 1000.0 - 1e-6)), rules.grid());
 }
 
-bool is_rail(const std::string& net) { return net == "VDD" || net == "VSS"; }
-
 // Row geometry of one unit in y
 struct Span {
     Coord y0 = 0, y1 = 0;
@@ -317,7 +315,7 @@ std::vector<Terminal> draw_resistor(const Unit& unit, Coord x, const Rules& rule
 }
 
 void draw_frame(Coord width, const Rules& rules, const Template& frame, CellLayout& cell) {
-    Coord height = frame.height, half_ring = frame.ring_width / 2, grid = rules.grid();
+    Coord height = frame.height, half_ring = frame.ring_width / 2;
     Coord contact = rules.nm("Cnt.a");
     cell.width  = width;
     cell.height = height;
@@ -362,7 +360,6 @@ void draw_frame(Coord width, const Rules& rules, const Template& frame, CellLayo
     Rect vrfp{0, frame.track(frame.vrfp_track) - bias_half, width, frame.track(frame.vrfp_track) + bias_half};
     cell.add("Metal3.drawing", vbn, "VBN");
     cell.add("Metal3.drawing", vrfp, "VRFP");
-    (void)grid;
 }
 
 }  // namespace efsteer
