@@ -6,7 +6,7 @@
 + wload=1u  lload=0.13u ngload=2
 + wres=0.5u lres=2.7u   lfeed=2u
 + wot=1u    lot=0.5u    ngot=2
-+ win=2u    lin=0.5u    ngin=4
++ win=0.7u  lin=0.5u    ngin=2
 + wpd=1u    lpd=0.5u    ngpd=2
 + wpo=0.5u  ngpo=1
 + wnd=1u    lnd=0.5u    ngnd=2
