@@ -77,8 +77,8 @@ for routing.
    * - efs_bias
      - 116
      - 55.68
-     - 131,506
-     - 72,471,240
+     - 79,707
+     - 98,754,738
    * - efs_buf_1
      - 22
      - 10.56

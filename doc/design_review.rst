@@ -56,7 +56,10 @@ it in this repository. A finding whose part is not built yet names the row of
        set for 60 degrees at ss keeps about 27 degrees cold and fast.
      - serious
      - Decoupling sized for the cold, fast case. The bias benches sweep
-       temperature and supply at each corner.
+       temperature and supply at each corner. The extracted layout first
+       kept 57.45 degrees (tt, one tail, -40 C, 1.32 V), because wiring on
+       the replica output added phase. A smaller OTA input pair (0.7 um by
+       0.5 um) lowers the OTA's gm and the load on that node.
      - Spec rows bias_phase_margin and bias_settle at 1 and 64 tails over the
        sweep. The ff corner itself is open (``brief:corner:ff``).
    * - R5
@@ -187,6 +190,23 @@ Each was checked against the design as built. The table gives the outcome.
      - Swing mismatch over 30 samples is first checked after every cell is
        drawn, and the load is small enough that it may fail.
      - open
-     - The spec row buf_swing_mismatch runs 30 mismatch samples of efs_buf_1
-       with its efs_bias fixture on every signoff run. A sizing target in
-       ``efsteer size`` is not built (``brief:sizing:efsteer_size``).
+     - The case holds. The spec row buf_swing_mismatch runs 30 mismatch
+       samples of efs_buf_1 with its efs_bias fixture on every signoff run,
+       and it fails (figure in section 3). The load sits near saturation, so
+       the swing multiplies load and tail mismatch. A load with a
+       diode-connected PMOS beside each VRFP device, 0.8 um tails and a
+       1.4 um by 0.26 um load met the row on the schematic (worst sample
+       -11.35 %, ``signoff sim signoff/efsteer.toml buf_dc --schematic
+       --samples 30``), but the diode cuts the replica loop gain when hot,
+       and bias_settle then reached 474 ns against 200 ns (``signoff sim
+       signoff/efsteer.toml bias_tran --schematic``). That load waits for a
+       bias loop that settles with it. The row stands in ``signoff/pending``,
+       and a sizing target in ``efsteer size`` is not built
+       (``brief:sizing:efsteer_size``).
+
+3. Figures of the last full run
+===============================
+
+The figures below are those of ``signoff run signoff/efsteer.toml`` on the
+extracted netlists of the committed layouts.
+
