@@ -29,7 +29,7 @@ shold  VRFP2  VSS    HOLD   0      clamp
 .model clamp sw vt = 0.5 vh = 0.1 ron = 10 roff = 1e12
 
 .control
-tran 0.2n 1u
+tran 0.2n 1u 0 1n
 let last   = length(time) - 1
 let final1 = v(VRFP1)[last]
 let final2 = v(VRFP2)[last]

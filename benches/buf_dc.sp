@@ -32,10 +32,10 @@ izn    ZN    0     0
 
 * Tail copy for VDSAT
 * The extracted netlist renumbers devices, so the tail's VDSAT is read from
-* this copy of XNS biased at the measured tail gate and drain voltages.
+* this copy of XNS, which follows the tail gate and drain voltages.
 * Its size must follow XNS in cells/efs_buf_1.sp.
-vcd    CD    0     0
-vcg    CG    0     0
+ecd    CD    0     xdut.tail  0  1
+ecg    CG    0     VBN        0  1
 xcopy  CD    CG    0     0     sg13_lv_nmos  w=8u  l=0.5u  ng=10  mm_ok=0
 
 .control
@@ -63,7 +63,7 @@ set dz1 = $&drop
 set dn1 = $&dropn
 set ib1 = $&vssc#branch
 set tl1 = $&v(xdut.tail)
-set bn1 = $&v(VBN)
+set ds1 = $&@n.xcopy.nsg13_lv_nmos[vdss]
 
 * State A low
 alter vid dc = -$dvv
@@ -74,70 +74,105 @@ set dz0 = $&drop
 set dn0 = $&dropn
 set ib0 = $&vssc#branch
 set tl0 = $&v(xdut.tail)
-set bn0 = $&v(VBN)
+set ds0 = $&@n.xcopy.nsg13_lv_nmos[vdss]
 
 * Switching point
 alter vid dc = 0
 op
 set ibm = $&vssc#branch
 set tlm = $&v(xdut.tail)
-set bnm = $&v(VBN)
-
-* Tail VDSAT in each state
-alter vcd dc = $tl1
-alter vcg dc = $bn1
-op
-set ds1 = $&@n.xcopy.nsg13_lv_nmos[vdss]
-alter vcd dc = $tl0
-alter vcg dc = $bn0
-op
-set ds0 = $&@n.xcopy.nsg13_lv_nmos[vdss]
-alter vcd dc = $tlm
-alter vcg dc = $bnm
-op
 set dsm = $&@n.xcopy.nsg13_lv_nmos[vdss]
 
 * Differential transfer
 * Margins are taken on the differential signal, so noise on one wire of
 * the pair may reach the full margin.
+* The transfer is read on a 0.5 mV grid from -1.5 to 1.5 times the input
+* swing. A coarse sweep on every 32nd grid point places three windows of
+* the grid, at the zero crossing and at both unity-gain points, and only
+* those are swept on the grid.
 let span = 1.5*$dvv
 let nspan = -span
 set spanv = $&span
 set nspanv = $&nspan
-dc vid $nspanv $spanv 0.5m
+dc vid $nspanv $spanv 16m
+let vod = v(Z) - v(ZN)
+let slope = deriv(vod)
+meas dc xzero find v(ID) when vod=0
+set xzv = $&xzero
+set unity = 0
+if vecmax(slope) > 1
+  meas dc xlow find v(ID) when slope=1 cross=1
+  meas dc xhigh find v(ID) when slope=1 cross=2
+  set xlv = $&xlow
+  set xhv = $&xhigh
+  set unity = 1
+end
+
+let from = $nspanv + 0.5m*floor(($xzv - 8m - $nspanv)/0.5m)
+let to = from + 16m
+set fromv = $&from
+set tov = $&to
+dc vid $fromv $tov 0.5m
 let vod = v(Z) - v(ZN)
 let slope = deriv(vod)
 meas dc gain_a find slope when vod=0
-let unity = 0
-if vecmax(slope) > 1
+
+let nm_v = 0
+set nmv = $&nm_v
+if $unity > 0
+  let from = $nspanv + 0.5m*floor(($xlv - 8m - $nspanv)/0.5m)
+  let to = from + 16m
+  set fromv = $&from
+  set tov = $&to
+  dc vid $fromv $tov 0.5m
+  let vod = v(Z) - v(ZN)
+  let slope = deriv(vod)
   meas dc vil find v(ID) when slope=1 cross=1
-  meas dc vih find v(ID) when slope=1 cross=2
+  set vilv = $&vil
+  let from = $nspanv + 0.5m*floor(($xhv - 8m - $nspanv)/0.5m)
+  let to = from + 16m
+  set fromv = $&from
+  set tov = $&to
+  dc vid $fromv $tov 0.5m
+  let vod = v(Z) - v(ZN)
+  let slope = deriv(vod)
+  meas dc vih find v(ID) when slope=1 cross=1
   let nmh = ($dn1 - $dz1) - vih
-  let nml = vil - ($dn0 - $dz0)
-  let unity = 1
-end
-if unity > 0
+  let nml = $vilv - ($dn0 - $dz0)
   let nm_v = nmh
   if nml < nmh
     let nm_v = nml
   end
-else
-  let nm_v = 0
+  set nmv = $&nm_v
 end
-set nmv = $&nm_v
 
 * Off-branch current, A high
 * With the input fully steered the Z branch carries no current, so the sink
 * current that restores the measured off level of Z equals the off current.
+* The sink is read on a 10 nA grid from -1 to 25 uA. A 1 uA sweep finds the
+* level, and the grid is swept only 100 nA either side of it.
 let half = $vddv/2
 set halfv = $&half
 alter vcm dc = $halfv
 alter vid dc = $vddv
-dc iz -1u 25u 10n
+dc iz -1u 25u 1u
 let drop = v(VDDC) - v(Z)
 let last = length(drop) - 1
 if drop[last] > $dz1
-  meas dc ioff1 when drop=$dz1
+  meas dc icoarse1 when drop=$dz1
+  set coarsev = $&icoarse1
+  let from = -1u + 10n*floor((icoarse1 + 1u)/10n) - 100n
+  let to = from + 210n
+  set fromv = $&from
+  set tov = $&to
+  dc iz $fromv $tov 10n
+  let drop = v(VDDC) - v(Z)
+  let last = length(drop) - 1
+  if (drop[0] < $dz1) & (drop[last] > $dz1)
+    meas dc ioff1 when drop=$dz1
+  else
+    let ioff1 = $coarsev
+  end
 else
   let ioff1 = 25u
 end
@@ -145,11 +180,24 @@ set ioff1v = $&ioff1
 
 * Off-branch current, A low
 alter vid dc = -$vddv
-dc izn -1u 25u 10n
+dc izn -1u 25u 1u
 let drop = v(VDDC) - v(ZN)
 let last = length(drop) - 1
 if drop[last] > $dn0
-  meas dc ioff0 when drop=$dn0
+  meas dc icoarse0 when drop=$dn0
+  set coarsev = $&icoarse0
+  let from = -1u + 10n*floor((icoarse0 + 1u)/10n) - 100n
+  let to = from + 210n
+  set fromv = $&from
+  set tov = $&to
+  dc izn $fromv $tov 10n
+  let drop = v(VDDC) - v(ZN)
+  let last = length(drop) - 1
+  if (drop[0] < $dn0) & (drop[last] > $dn0)
+    meas dc ioff0 when drop=$dn0
+  else
+    let ioff0 = $coarsev
+  end
 else
   let ioff0 = 25u
 end

@@ -72,7 +72,7 @@ set nedgev = $&nedge
 alter vid dc = 0
 
 * FO4 delay and 10-90 % transition, second edges
-tran 1p 8.5n 0 1p
+tran 1p 8.5n 0 10p
 let vin = v(A) - v(AN)
 let vout = v(Z) - v(ZN)
 meas tran delay_rise trig vin val=0 rise=2 targ vout val=0 rise=2
@@ -89,14 +89,14 @@ set transv = $&transition_fo4_ps
 * Toggle rate, bisection on a log scale over a fixed count
 * The rate is the frequency of a sine at the full two-level swing. It passes
 * when both pins reach 80 % of their DC swing over the last three of ten
-* periods.
+* periods, with time steps of at most 1/50 period.
 set flo = 50e6
 set fhi = 64e9
 set passed = 0
 repeat 12
   let fm = sqrt($flo*$fhi)
   let period = 1/fm
-  let tstep = period/200
+  let tstep = period/50
   let tstop = 10*period
   let tfrom = 7*period
   set fmv = $&fm

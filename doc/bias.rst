@@ -453,7 +453,8 @@ least capacitance.
 ===========
 
 The bench ``benches/bias_tran.sp`` ramps VDD and the load cell inputs from zero
-in 1 ns, with IREF on from the start, and runs for 1 us. Two copies of efs_bias
+in 1 ns, with IREF on from the start, and runs for 1 us with time steps of at
+most 1 ns. Two copies of efs_bias
 are simulated, each with its own load. The first starts with VRFP free, so it
 rises with VDD and settles from the upper rail. The second holds VRFP at VSS
 through a switch until 20 ns, so it settles from the lower rail after release.

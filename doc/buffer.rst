@@ -137,7 +137,17 @@ defined below.
      - Tail VDS minus the VDSAT of the model, least over both input states and
        the switching point. VDSAT is read from a separate copy of the tail
        device biased at the measured tail gate and drain voltages, because the
-       extracted netlist renumbers the devices.
+       extracted netlist renumbers the devices. The copy follows the tail
+       gate and drain through two voltage-controlled sources, so it is read in
+       the same operating point.
+
+The differential transfer is read on a 0.5 mV grid from -1.5 to 1.5 times the
+input swing. A sweep on every 32nd grid point finds the zero crossing and the
+two unity-gain points, and the grid itself is swept only within 8 mV of each,
+so ``gain_a`` and ``nm_v`` are read from the same grid points as in a sweep
+of the whole range. The off-branch current is read on a 10 nA grid from -1 to
+25 uA in the same way: a 1 uA sweep finds the level, and the grid is swept
+within 100 nA of it.
 
 The figures of ``benches/buf_tran.sp`` are defined below.
 
@@ -152,12 +162,15 @@ The figures of ``benches/buf_tran.sp`` are defined below.
        minus ZN, the larger of the rising and falling edges. Each stage of the
        chain, and the cell, drives four efs_buf_1 inputs.
    * - ``transition_fo4_ps``
-     - 10 to 90 % time of Z minus ZN against its DC level, from the same run.
+     - 10 to 90 % time of Z minus ZN against its DC level, from the same run,
+       whose time step is at most 10 ps.
    * - ``toggle_ghz``
      - Highest frequency of a differential sine input at the full two-level
        swing at which both output pins still reach 80 % of their DC swing,
        with four loads. It is found by 12 bisection steps on a log scale
-       between 0.05 and 64 GHz.
+       between 0.05 and 64 GHz. Each step simulates ten periods from the
+       operating point, with time steps of at most 1/50 of a period, and
+       judges the last three.
 
 4. Results
 ==========
