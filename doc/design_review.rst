@@ -5,8 +5,8 @@ efsteer design review: findings table
 1. Plan review, revision 1
 ==========================
 
-Revision 1 of the plan was reviewed against the requirements, and revision 2
-carries the fixes. The table below keeps every finding with its failing case,
+The findings below come from the design review of revision 1 of the plan
+against the requirements, and revision 2 carries their fixes. The table below keeps every finding with its failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it in this repository. A finding whose part is not built yet names the row of
 ``signoff/pending`` that keeps it open. Check names are those of
