@@ -16,7 +16,7 @@ The cell contains five parts.
 * Mirror. IREF flows through two rhigh segments in parallel (XRF1, XRF2) into
   the diode-connected device XNM, which has the size of a cell tail. Its gate
   is VBN. The segments only separate the IREF pin from VBN, and they lift the
-  IREF pin about 0.15 V above VBN.
+  IREF pin 0.14 to 0.20 V above VBN.
 * Replica. XNS, XN0, XN1 and XP1 copy one half of a two-level cell at full
   steering: a tail on VBN, a lower and an upper pair device with their gates at
   VDD, and one load on VRFP. The replica output is the net ``rep``.
@@ -151,9 +151,9 @@ the template. Each rhigh segment is 0.5 um wide with its body at VSS.
    * - XNI1, XNI2
      - OTA input pair
      - sg13_lv_nmos
-     - 2
+     - 0.7
      - 0.5
-     - 4
+     - 2
      - lower
    * - XPD1, XPD2
      - OTA PMOS diodes
@@ -215,14 +215,19 @@ unity-gain frequency towards the replica and mirror poles. The phase margin at
 -40 C and 1.32 V with one tail therefore bounds the OTA current from above,
 and settling with 64 tails at ss bounds it from below.
 
+The OTA input pair is 0.7 um by 0.5 um with 2 fingers, in place of the former
+2 um by 0.5 um with 4 fingers. Each device is one unit in the lower row. The
+smaller pair has a lower gm at the same current and loads the replica output
+less, so the unity-gain frequency of the loop falls and the phase margin rises
+(section 5). The decoupling and the OTA currents are unchanged.
+
 4. Operating point
 ==================
 
 The bench ``benches/bias_dc.sp`` feeds IREF with an ideal 50 uA source from VDD
 and reads the cell supply through a separate source, so the supply current
-excludes IREF. The figures below are from the schematic and were made by
-``signoff sim -j 2 signoff/efsteer.toml bias_dc --schematic --corner CORNER``
-with CORNER set to tt_1p20V_25C and to ss_1p08V_125C.
+excludes IREF. The figures below are from the schematic and were made for both
+corners by ``signoff sim signoff/efsteer.toml bias_dc --schematic -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -240,63 +245,63 @@ with CORNER set to tt_1p20V_25C and to ss_1p08V_125C.
      - 1.20
      - 0.422
      - 0.363
-     - 84.2
+     - 83.9
      - 0.593
    * - tt
      - -40
      - 1.08
      - 0.446
-     - 0.243
-     - 74.5
+     - 0.244
+     - 74.2
      - 0.644
    * - tt
      - -40
      - 1.32
      - 0.446
      - 0.471
-     - 84.5
+     - 84.3
      - 0.644
    * - tt
      - 125
      - 1.08
      - 0.382
      - 0.272
-     - 86.7
+     - 86.4
      - 0.517
    * - tt
      - 125
      - 1.32
      - 0.382
-     - 0.504
-     - 97.4
+     - 0.503
+     - 97.1
      - 0.517
    * - ss
      - 125
      - 1.08
      - 0.438
      - 0.198
-     - 83.2
+     - 82.8
      - 0.573
    * - ss
      - -40
      - 1.08
      - 0.501
      - 0.181
-     - 70.7
+     - 70.3
      - 0.699
    * - ss
      - -40
      - 1.32
      - 0.501
      - 0.407
-     - 80.8
+     - 80.5
      - 0.699
    * - ss
      - 125
      - 1.32
      - 0.438
      - 0.427
-     - 94.0
+     - 93.7
      - 0.573
 
 The limits are 0.35 to 0.65 V for VBN, 0.12 to 0.70 V for VRFP and 200 uA for
@@ -319,7 +324,7 @@ The load of 64 tails is one efs_buf_1 instance with the multiplier 64, which
 puts 64 tails on VBN and 128 load gates on VRFP. The table also gives the
 capacitance on VRFP of the opened copy at 10 MHz (``vrfp_pf``). The figures
 below were made for both corners by
-``signoff sim -j 2 signoff/efsteer.toml bias_ac --schematic --corner CORNER``.
+``signoff sim signoff/efsteer.toml bias_ac --schematic -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -337,117 +342,118 @@ below were made for both corners by
      - -40
      - 1.08
      - 0.40
-     - 69.9
-     - 74.6
+     - 50.6
+     - 81.7
    * - tt
      - 1
      - -40
      - 1.32
      - 0.40
-     - 99.1
-     - 66.6
+     - 71.4
+     - 77.2
    * - tt
      - 1
      - 125
      - 1.08
      - 0.38
-     - 33.2
-     - 83.1
+     - 24.6
+     - 86.4
    * - tt
      - 1
      - 125
      - 1.32
      - 0.38
-     - 50.8
-     - 77.6
+     - 36.8
+     - 83.1
    * - tt
      - 64
      - -40
      - 1.08
-     - 0.77
-     - 35.6
-     - 81.6
+     - 0.78
+     - 25.6
+     - 85.4
    * - tt
      - 64
      - -40
      - 1.32
      - 0.82
-     - 47.8
-     - 78.1
+     - 34.2
+     - 83.1
    * - tt
      - 64
      - 125
      - 1.08
      - 0.68
-     - 18.4
-     - 85.7
+     - 13.6
+     - 87.8
    * - tt
      - 64
      - 125
      - 1.32
      - 0.72
-     - 26.2
-     - 82.4
+     - 19.1
+     - 85.4
    * - ss
      - 1
      - -40
      - 1.08
      - 0.39
-     - 63.8
-     - 75.5
+     - 46.5
+     - 82.1
    * - ss
      - 1
      - -40
      - 1.32
      - 0.39
-     - 91.1
-     - 68.1
+     - 65.6
+     - 78.0
    * - ss
      - 1
      - 125
      - 1.08
      - 0.37
-     - 31.0
-     - 83.7
+     - 23.2
+     - 86.9
    * - ss
      - 1
      - 125
      - 1.32
      - 0.37
-     - 46.9
-     - 78.6
+     - 34.3
+     - 83.6
    * - ss
      - 64
      - -40
      - 1.08
-     - 0.75
-     - 32.6
-     - 82.2
+     - 0.76
+     - 23.5
+     - 85.7
    * - ss
      - 64
      - -40
      - 1.32
      - 0.80
-     - 44.2
-     - 78.9
+     - 31.5
+     - 83.7
    * - ss
      - 64
      - 125
      - 1.08
      - 0.67
-     - 17.1
-     - 86.3
+     - 12.8
+     - 88.3
    * - ss
      - 64
      - 125
      - 1.32
      - 0.70
-     - 24.4
-     - 83.2
+     - 17.9
+     - 86.0
 
-The limit is 60 degrees. The least margin is 66.6 degrees, at tt, -40 C and
+The limit is 60 degrees. The least margin is 77.2 degrees, at tt, -40 C and
 1.32 V with one tail, where the replica gain is highest and VRFP carries the
-least capacitance.
+least capacitance. At the same point the former input pair gave 99.1 MHz and
+66.6 degrees in this bench.
 
 6. Settling
 ===========
@@ -461,9 +467,8 @@ through a switch until 20 ns, so it settles from the lower rail after release.
 The settling time is the last moment at which VRFP is more than 1% away from
 its value at 1 us, counted from the start of the ramp for the first copy and
 from the release at 20.1 ns for the second. Both times are printed as
-``settle_ns``. The figures below were made by
-``signoff sim -j 2 signoff/efsteer.toml bias_tran --schematic --corner CORNER``
-for both corners.
+``settle_ns``. The figures below were made for both corners by
+``signoff sim signoff/efsteer.toml bias_tran --schematic -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -479,114 +484,288 @@ for both corners.
      - 1
      - -40
      - 1.08
-     - 70.3
-     - 33.5
+     - 74.2
+     - 37.9
    * - tt
      - 1
      - -40
+     - 1.32
+     - 60.4
+     - 56.2
+   * - tt
+     - 1
+     - 125
+     - 1.08
+     - 73.4
+     - 60.4
+   * - tt
+     - 1
+     - 125
      - 1.32
      - 58.5
+     - 69.1
+   * - tt
+     - 64
+     - -40
+     - 1.08
+     - 115.4
+     - 61.9
+   * - tt
+     - 64
+     - -40
+     - 1.32
+     - 90.9
+     - 88.3
+   * - tt
+     - 64
+     - 125
+     - 1.08
+     - 110.0
+     - 97.2
+   * - tt
+     - 64
+     - 125
+     - 1.32
+     - 84.2
+     - 108.6
+   * - ss
+     - 1
+     - -40
+     - 1.08
+     - 92.7
+     - 33.1
+   * - ss
+     - 1
+     - -40
+     - 1.32
+     - 73.7
      - 53.7
-   * - tt
-     - 1
-     - 125
-     - 1.08
-     - 67.1
-     - 52.2
-   * - tt
-     - 1
-     - 125
-     - 1.32
-     - 55.1
-     - 61.7
-   * - tt
-     - 64
-     - -40
-     - 1.08
-     - 109.3
-     - 54.5
-   * - tt
-     - 64
-     - -40
-     - 1.32
-     - 88.0
-     - 84.1
-   * - tt
-     - 64
-     - 125
-     - 1.08
-     - 99.3
-     - 83.7
-   * - tt
-     - 64
-     - 125
-     - 1.32
-     - 80.1
-     - 96.6
-   * - ss
-     - 1
-     - -40
-     - 1.08
-     - 87.1
-     - 28.4
-   * - ss
-     - 1
-     - -40
-     - 1.32
-     - 70.8
-     - 50.9
    * - ss
      - 1
      - 125
      - 1.08
-     - 81.6
-     - 43.1
+     - 89.7
+     - 51.8
    * - ss
      - 1
      - 125
      - 1.32
-     - 65.6
-     - 56.0
+     - 70.2
+     - 63.5
    * - ss
      - 64
      - -40
      - 1.08
-     - 138.5
-     - 47.4
+     - 148.1
+     - 55.4
    * - ss
      - 64
      - -40
      - 1.32
-     - 109.0
-     - 80.1
+     - 113.1
+     - 85.0
    * - ss
      - 64
      - 125
      - 1.08
-     - 124.0
-     - 70.6
+     - 138.2
+     - 85.1
    * - ss
      - 64
      - 125
      - 1.32
-     - 97.0
-     - 88.5
+     - 102.7
+     - 100.7
 
-The limit is 200 ns. The longest time is 138.5 ns, at ss, -40 C and 1.08 V with
+The limit is 200 ns. The longest time is 148.1 ns, at ss, -40 C and 1.08 V with
 64 tails, where VRFP has the furthest to fall and the OTA output current
 limits the slope.
 
-7. Open points
+7. Extracted netlists
+=====================
+
+The benches were also run on the netlists extracted from the committed layouts
+of efs_bias and efs_buf_1. The command
+``signoff sim signoff/efsteer.toml bias_dc -j 2`` gives the same operating
+point as the schematic to the digits of the table in section 4, for both
+corners and every temperature and supply of that table. The loop and
+settling figures below were made for both corners by
+``signoff sim signoff/efsteer.toml bias_ac -j 2`` and
+``signoff sim signoff/efsteer.toml bias_tran -j 2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 7 8 8 10 13 13 15 15
+
+   * - Corner
+     - Tails
+     - Temp (C)
+     - VDD (V)
+     - VRFP (pF)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - Settling from upper rail (ns)
+     - Settling from lower rail (ns)
+   * - tt
+     - 1
+     - -40
+     - 1.08
+     - 0.41
+     - 48.2
+     - 78.8
+     - 76.4
+     - 39.2
+   * - tt
+     - 1
+     - -40
+     - 1.32
+     - 0.42
+     - 67.7
+     - 73.0
+     - 62.4
+     - 58.3
+   * - tt
+     - 1
+     - 125
+     - 1.08
+     - 0.40
+     - 23.4
+     - 85.0
+     - 75.0
+     - 62.7
+   * - tt
+     - 1
+     - 125
+     - 1.32
+     - 0.40
+     - 35.1
+     - 80.6
+     - 59.1
+     - 71.8
+   * - tt
+     - 64
+     - -40
+     - 1.08
+     - 0.91
+     - 21.7
+     - 84.0
+     - 132.6
+     - 70.4
+   * - tt
+     - 64
+     - -40
+     - 1.32
+     - 0.96
+     - 28.5
+     - 81.4
+     - 115.9
+     - 100.8
+   * - tt
+     - 64
+     - 125
+     - 1.08
+     - 0.80
+     - 11.5
+     - 86.8
+     - 119.9
+     - 111.7
+   * - tt
+     - 64
+     - 125
+     - 1.32
+     - 0.85
+     - 16.0
+     - 83.7
+     - 108.2
+     - 124.7
+   * - ss
+     - 1
+     - -40
+     - 1.08
+     - 0.40
+     - 44.3
+     - 79.3
+     - 96.3
+     - 34.2
+   * - ss
+     - 1
+     - -40
+     - 1.32
+     - 0.40
+     - 62.2
+     - 73.9
+     - 76.6
+     - 55.8
+   * - ss
+     - 1
+     - 125
+     - 1.08
+     - 0.39
+     - 22.2
+     - 85.3
+     - 92.5
+     - 53.8
+   * - ss
+     - 1
+     - 125
+     - 1.32
+     - 0.39
+     - 32.6
+     - 81.2
+     - 71.3
+     - 66.0
+   * - ss
+     - 64
+     - -40
+     - 1.08
+     - 0.90
+     - 19.8
+     - 84.5
+     - 174.7
+     - 63.6
+   * - ss
+     - 64
+     - -40
+     - 1.32
+     - 0.95
+     - 26.1
+     - 82.1
+     - 140.0
+     - 97.7
+   * - ss
+     - 64
+     - 125
+     - 1.08
+     - 0.79
+     - 10.8
+     - 87.4
+     - 156.1
+     - 98.6
+   * - ss
+     - 64
+     - 125
+     - 1.32
+     - 0.84
+     - 14.9
+     - 84.6
+     - 115.5
+     - 116.6
+
+The least phase margin is 73.0 degrees, at tt, -40 C and 1.32 V with one tail,
+which is 4.1 degrees below the schematic. The longest settling time is
+174.7 ns, at ss, -40 C and 1.08 V with 64 tails, against 148.1 ns on the
+schematic. VRFP carries 0.12 to 0.15 pF more than on the schematic with 64
+tails and 0.02 pF more with one tail, so the limited OTA output current takes
+longer to pull VRFP down from the upper rail. Both rows are met with the
+limits of 60 degrees and 200 ns.
+
+8. Open points
 ==============
 
 Every row of the specification that applies to efs_bias is met on the
-schematic at both signoff corners. The points below remain open.
+schematic and on the extracted netlist at both signoff corners. The points
+below remain open.
 
-* The figures are from the schematic. The runs on the extracted netlist wait
-  for the layout of efs_bias and efs_buf_1.
-* ``benches/bias_ac.sp`` reaches the replica output as ``xopen.rep``, so the
-  layout of efs_bias must carry the net name ``rep`` for the bench to run on
-  the extracted netlist.
 * The fast corner (ff, 1.32 V, -40 C), where the replica gain is highest, is
   not a signoff corner, and the benches do not run there.
 * The replica error (replica output against VREF) is not a row of the

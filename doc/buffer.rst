@@ -176,16 +176,16 @@ The figures of ``benches/buf_tran.sp`` are defined below.
 ==========
 
 The results below were obtained on the schematic netlist, with the efs_bias
-schematic of this revision as the bias cell. No layout was available, so none
-of the figures is extracted. The DC figures at tt_1p20V_25C and
+schematic of this revision as the bias cell. The figures on the extracted
+netlists are given in section 6. The DC figures at tt_1p20V_25C and
 ss_1p08V_125C come from the first command below, and the column at -40 C
 comes from the second.
 
 ::
 
-    signoff sim signoff/efsteer.toml buf_dc --schematic --samples 30
+    signoff sim signoff/efsteer.toml buf_dc --schematic --samples 0 -j 2
     signoff sim signoff/efsteer.toml buf_dc --schematic \
-        --corner ss_1p08V_125C --at temp=-40 --samples 0
+        --corner ss_1p08V_125C --at temp=-40 --samples 0 -j 2
 
 The DC figures are given in the table below.
 
@@ -199,49 +199,49 @@ The DC figures are given in the table below.
      - ss, 1.08 V, -40 C
      - Limit
    * - ``swing_error_pct`` (%)
-     - 0.02
-     - 2.32
-     - 3.16
+     - 0.04
+     - 3.24
+     - 4.33
      - -10 to 10
    * - ``swing_error_offset_pct`` (%)
-     - -11.27
-     - -5.26
-     - -11.07
+     - -11.25
+     - -4.47
+     - -10.15
      - -15 to 15
    * - ``gain_a`` (V/V)
      - 1.64
-     - 1.54
-     - 1.78
+     - 1.55
+     - 1.79
      - 1.0 or more (sizing target 1.4)
    * - ``vsr``
      - 0.9998
-     - 0.9982
+     - 0.9983
      - 1.0000
      - 0.95 or more (sizing target 0.97)
    * - ``nm_v`` (V)
      - 0.190
-     - 0.164
-     - 0.191
+     - 0.166
+     - 0.194
      - 0.1 or more
    * - ``tail_error_pct`` (%)
      - 2.57
-     - -4.03
-     - -10.64
+     - -4.04
+     - -10.65
      - -10 to 10
    * - ``tail_error_mid_pct`` (%)
      - -1.12
-     - -7.01
-     - -15.10
+     - -7.06
+     - -15.19
      - none
    * - ``headroom_mv`` (mV)
-     - 235.0
-     - 85.5
-     - 94.7
+     - 234.9
+     - 84.4
+     - 93.2
      - 50 or more
    * - Swing of Z (V)
      - 0.400
-     - 0.368
-     - 0.371
+     - 0.372
+     - 0.376
      - none
    * - VRFP (V)
      - 0.363
@@ -253,9 +253,10 @@ The transient figures come from the command below.
 
 ::
 
-    signoff sim signoff/efsteer.toml buf_tran --schematic
+    signoff sim signoff/efsteer.toml buf_tran --schematic -j 2
 
-They are given in the table below. Both rows are stretch rows.
+They are given in the table below. The rows buf_delay and buf_toggle are
+stretch rows, and neither is met.
 
 .. list-table::
    :header-rows: 1
@@ -266,26 +267,32 @@ They are given in the table below. Both rows are stretch rows.
      - ss, 1.08 V, 125 C
      - Limit
    * - ``delay_fo4_ps`` (ps)
-     - 159.5
-     - 157.6
+     - 159.6
+     - 158.5
      - 100 or less
    * - ``transition_fo4_ps`` (ps)
      - 752
-     - 706
+     - 712
      - none
    * - ``toggle_ghz`` (GHz)
      - 0.518
-     - 0.588
+     - 0.583
      - 5 or more
 
 5. Mismatch
 ===========
 
 The row buf_swing_mismatch holds ``swing_error_pct`` within -15 to 15 % in
-each of 30 mismatch samples at tt_1p20V_25C. The samples come from the same
-command as the DC results of section 4, and every device of the cell, of its
-drivers and of efs_bias takes its own mismatch. The result is summarised
-below.
+each of 30 mismatch samples at tt_1p20V_25C. The samples on the schematic
+come from the command below, and every device of the cell, of its drivers and
+of efs_bias takes its own mismatch.
+
+::
+
+    signoff sim signoff/efsteer.toml buf_dc --schematic \
+        --corner tt_1p20V_25C --samples 30 -j 2
+
+The result is summarised in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -294,52 +301,128 @@ below.
    * - Quantity
      - Value
    * - Worst sample
-     - 69.8 % (sample 1)
+     - 68.0 % (sample 1)
    * - Least value
-     - -31.4 %
+     - -32.6 %
    * - Standard deviation
-     - 25 %
+     - 25.2 %
    * - Samples outside -15 to 15 %
      - 22 of 30
 
-In the worst sample the swing of Z is 0.679 V and the swing of ZN is 0.472 V,
-with the tail current 3.3 % above IREF. The load runs at the edge of triode,
-so its VSD at the tail current follows its threshold voltage and the tail
-current with a large gain. Local threshold mismatch of the 1 um by 0.13 um
-load, mismatch of the tail against the mirror in efs_bias, and mismatch of the
-replica load in efs_bias all appear in the swing amplified. A swing above
-VDD/3 also pushes the load deeper into saturation, which makes the positive
-errors the largest.
+The row is not met. In the worst sample the swing of Z is 0.672 V and the swing
+of ZN is 0.465 V, with the tail current 3.3 % above IREF. The load runs at the
+edge of triode, so its VSD at the tail current follows its threshold voltage
+and the tail current with a large gain. Local threshold mismatch of the 1 um by
+0.13 um load, mismatch of the tail against the mirror in efs_bias, and mismatch
+of the replica load in efs_bias all appear in the swing amplified. A swing
+above VDD/3 also pushes the load deeper into saturation, which makes the
+positive errors the largest.
 
-6. Limits not met
-=================
+6. Extracted netlists
+=====================
 
-The rows below are not met by the design as sized.
+The benches were also run on the netlists extracted from the committed layouts
+of efs_buf_1 and efs_bias. The DC figures of the two commands below are the
+same as those of the schematic in section 4 to the digits of its table, at both
+signoff corners and at ss, 1.08 V and -40 C.
+
+::
+
+    signoff sim signoff/efsteer.toml buf_dc --samples 0 -j 2
+    signoff sim signoff/efsteer.toml buf_dc \
+        --corner ss_1p08V_125C --at temp=-40 --samples 0 -j 2
+
+The transient figures come from the command below, with one run per corner.
+
+::
+
+    signoff sim signoff/efsteer.toml buf_tran -j 2
+
+They are given in the table below. The delay and the transition time are
+nearly twice those of the schematic, and the toggle rate is about half.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 34 20 20 26
+
+   * - Figure
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+     - Limit
+   * - ``delay_fo4_ps`` (ps)
+     - 289.6
+     - 297.2
+     - 100 or less
+   * - ``transition_fo4_ps`` (ps)
+     - 1465
+     - 1408
+     - none
+   * - ``toggle_ghz`` (GHz)
+     - 0.253
+     - 0.288
+     - 5 or more
+
+The mismatch samples on the extracted netlists come from the command below.
+
+::
+
+    signoff sim signoff/efsteer.toml buf_dc --corner tt_1p20V_25C \
+        --samples 30 -j 2
+
+The result is summarised in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - Worst sample
+     - 66.1 % (sample 14)
+   * - Least value
+     - -27.8 %
+   * - Standard deviation
+     - 22.6 %
+   * - Samples outside -15 to 15 %
+     - 17 of 30
+
+The row is not met. In the worst sample the swing of Z is 0.574 V and the
+swing of ZN is 0.664 V, with the tail current 5.0 % above IREF.
+
+7. Limits not met
+=================
+
+The rows below are not met by the design as sized. The table gives the figures
+of sections 4 to 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
 
    * - Row
-     - Measured
+     - Schematic
+     - Extracted
      - Limit
    * - buf_swing_mismatch
-     - 69.8 % worst of 30, 22 samples outside
+     - 68.0 % worst of 30, 22 samples outside
+     - 66.1 % worst of 30, 17 samples outside
      - -15 to 15 % in every sample
    * - buf_delay (stretch)
-     - 159.5 ps at tt, 157.6 ps at ss
+     - 159.6 ps at tt, 158.5 ps at ss
+     - 289.6 ps at tt, 297.2 ps at ss
      - 100 ps or less
    * - buf_toggle (stretch)
-     - 0.518 GHz at tt, 0.588 GHz at ss
+     - 0.518 GHz at tt, 0.583 GHz at ss
+     - 0.253 GHz at tt, 0.288 GHz at ss
      - 5 GHz or more
 
-The tail current at ss and -40 C is 10.6 % below IREF, outside the -10 to 10 %
-of buf_tail. This temperature is not a signoff corner, so the row is met at
-the signoff corners. The mirror device in efs_bias runs at a VDS equal to its
-VGS, while the tail of the cell runs at the lower VDS of the two-level stack.
-The replica tail in efs_bias sees the same VDS as the cell, so the swing is
-not affected.
+The tail current at ss and -40 C is 10.6 % below IREF on the schematic and on
+the extracted netlists, outside the -10 to 10 % of buf_tail. This temperature
+is not a signoff corner, so the row is met at the signoff corners. The mirror
+device in efs_bias runs at a VDS equal to its VGS, while the tail of the cell
+runs at the lower VDS of the two-level stack. The replica tail in efs_bias sees
+the same VDS as the cell, so the swing is not affected.
 
-The swing under the 10 mV rail offset is 11.3 % low at tt, within the 15 %
-limit. A rail offset lowers the tail VGS, and the load amplifies the current
-change as in section 5.
+The swing under the 10 mV rail offset is 11.3 % low at tt on the schematic and
+on the extracted netlists, within the 15 % limit. A rail offset lowers the tail
+VGS, and the load amplifies the current change as in section 5.
