@@ -47,12 +47,17 @@ span of every row, then the half-perimeter wirelength over unit centres.
 Each net gets a trunk on one Metal3 track (tracks 3 to 13), and each of its
 terminals reaches the trunk by a vertical Metal2 stub with a Via1 at the
 device and a Via2 at the trunk. A gate bar may be stretched along its track to
-a nearby Metal2 track where its stub finds room. VBN and VRFP may use their
+a nearby Metal2 track where its stub finds room. A stretched bar is
+Metal1 only, and its GatPoly stays within the unit. VBN and VRFP may use their
 bias tracks as trunks, or a trunk of their own joined to the bias track by a
-riser. Signal pins are Metal2 stubs of 0.84 um on a Metal2 track, with the
+riser. VDD and VSS are routed like other nets where a terminal needs them (a
+gate tied to VDD, a resistor end): their source columns tied to the rail in
+Metal1 serve as the landings, those of the load row for VDD and those of the
+tail row for VSS. Signal pins are Metal2 stubs of 0.84 um on a Metal2 track, with the
 track kept free of other Metal2 to the top or the bottom of the cell. The
-constraints are Mn.b between stubs, M1.b between stretched gate bars and
-resistor heads, Mn.b between trunks on one track, the rail bands of T13 and
+constraints are Mn.b between stubs and risers (stubs of one net either keep
+Mn.b or overlap in height and are bridged), M1.b between stretched gate bars
+and resistor heads, Mn.b between trunks on one track, the rail bands of T13 and
 the area rules. The objective is the summed length of trunks, stubs and
 stretched bars. When the problem is unsat, the error names the clashing
 constraints from an unsat core.
@@ -63,8 +68,8 @@ constraints from an unsat core.
 Placement and routing run under a z3 resource count (``rlimit``), never a
 time-out. unsat, unknown or an exhausted count stops the build with the
 cell's name. The counts below were printed by ``build/efsteer cells`` on the
-committed sources. The defaults are 50,000,000 for placement and 400,000,000
-for routing.
+committed sources. The defaults, set from this use, are 2,000,000 for placement
+and 400,000,000 for routing.
 
 .. list-table::
    :header-rows: 1
@@ -78,12 +83,12 @@ for routing.
      - 116
      - 55.68
      - 79,707
-     - 98,754,738
+     - 94,764,795
    * - efs_buf_1
      - 22
      - 10.56
      - 40,248
-     - 37,928,197
+     - 39,291,168
 
 The routing count of efs_bias grows steeply with the number of candidate
 landings. Each stub therefore keeps at most six landings on its own metal,

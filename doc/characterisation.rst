@@ -334,8 +334,8 @@ on a shared machine.
 
 The figures below were measured on the extracted netlists of the committed
 layouts, with ``build/efsteer characterise --jobs 4 --lib-dir build/lib
---verilog-dir build/verilog`` (5 by 5 points). The run took 100.2
-core-seconds and 50.9 s of wall time on 4 workers.
+--verilog-dir build/verilog`` (5 by 5 points). The run took 102.8
+core-seconds and 49.9 s of wall time on 4 workers.
 
 .. list-table::
    :header-rows: 1
@@ -347,19 +347,19 @@ core-seconds and 50.9 s of wall time on 4 workers.
    * - efs_bias
      - tt_1p20V_25C
      - 2
-     - 1.4
+     - 1.2
    * - efs_buf_1
      - tt_1p20V_25C
      - 3
-     - 53.4
+     - 51.6
    * - efs_bias
      - ss_1p08V_125C
      - 2
-     - 1.1
+     - 1.4
    * - efs_buf_1
      - ss_1p08V_125C
      - 3
-     - 44.3
+     - 48.6
 
 The extracted parasitics raise the cost of ``efs_buf_1`` about fourfold over
 the stand-in. One cell of this kind costs under a core-minute for both
@@ -440,7 +440,7 @@ command with ``--max-step 1p``. The largest differences are listed below.
 The static power of ``efs_buf_1`` is its tail current times the supply, and
 the bench ``buf_dc`` measures that current on its own (``tail_error_pct``). On
 the extracted netlist at ss_1p08V_125C the bench gives a tail current 4.03 %
-below 50 uA, which is 51.82 uW at 1.08 V; the Liberty figure is 51.83 uW
+below 50 uA, which is 51.82 uW at 1.08 V; the Liberty figure is 51.82 uW
 (``lib/efsteer_ss_1p08V_125C.lib``, bench figure from
 ``signoff run signoff/efsteer.toml --only spec``). The two agree within
 0.1 %, where a factor of two or a wrong supply would show at once.

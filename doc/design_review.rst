@@ -192,7 +192,7 @@ Each was checked against the design as built. The table gives the outcome.
      - open
      - The case holds. The spec row buf_swing_mismatch runs 30 mismatch
        samples of efs_buf_1 with its efs_bias fixture on every signoff run,
-       and it fails (figure in section 3). The load sits near saturation, so
+       and it fails (figure in section 4). The load sits near saturation, so
        the swing multiplies load and tail mismatch. A load with a
        diode-connected PMOS beside each VRFP device, 0.8 um tails and a
        1.4 um by 0.26 um load met the row on the schematic (worst sample
@@ -204,7 +204,93 @@ Each was checked against the design as built. The table gives the outcome.
        and a sizing target in ``efsteer size`` is not built
        (``brief:sizing:efsteer_size``).
 
-3. Figures of the last full run
+3. Review of the amended template and routing
+==============================================
+
+The template of doc/template.rst and the generator of doc/cells.rst change
+plan sections 3 and 4.2 to 4.4. They were reviewed again by a reader who got
+only the requirements and the plan with those two pages. The cases and their
+outcome are listed below, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 53
+
+   * - No.
+     - Case
+     - Severity
+     - Outcome and covering test or run
+   * - A1
+     - Gates tied to VDD and resistor ends on VDD or VSS have no stated route,
+       since the pages named no landing for the rails.
+     - serious
+     - Already handled in the generator, now stated in doc/cells.rst: rail
+       nets route through the source columns tied to their rail. Covered by
+       signoff lvs of efs_buf_1 (XN0 gate) and efs_bias (replica gates,
+       divider ends).
+   * - A2
+     - The rail bands of T13 were 5 nm too narrow: a strap's via pad on a rail
+       lies 0.205 from in-cell Metal2 allowed at the band edge, below Mn.b.
+     - serious
+     - Fixed. The bands are derived from the rails grown by Mn.b (y < 0.45,
+       6.36 < y < 7.08, y > 7.11). Unit test ``template rows follow from the
+       deck``; the cells were rebuilt with the new bands.
+   * - A3
+     - Rows flipped in Y put the NWells 0.84 apart, which meets NW.b only
+       while both wells are one net.
+     - serious
+     - Open for the block. doc/template.rst section 4 states that every row's
+       VDD must be joined in metal before DRC. ``brief:block:routed``.
+   * - A4
+     - Two source nets in one lower or upper row would need two straps in a
+       band that holds one.
+     - serious
+     - Already handled: each unit draws its strap only across its own span,
+       and units of different source nets keep Act.b apart, so straps never
+       nest. Signoff drc of efs_bias, whose lower row holds two source nets.
+   * - A5
+     - The rhigh body was not stated as an obstacle for placement or for
+       stretched bars.
+     - serious
+     - Already handled and now stated in doc/template.rst section 5: the array
+       occupies the three NMOS rows in placement with its SalBlock margin, and
+       a stretched bar is Metal1 only and keeps M1.b from resistor heads.
+       Signoff drc of efs_bias.
+   * - A6
+     - Pins sit half a pitch off the kit's Metal2 router tracks.
+     - serious
+     - Open for the block. doc/template.rst section 4 asks the flow for a
+       Metal2 track offset of 0.24. ``brief:block:routed``.
+   * - A7
+     - Risers, same-net stubs and trunks at the outermost track might escape
+       the spacing rules; the landing cap can make a routable cell unsat.
+     - minor
+     - Already handled for risers (in every Metal2 and pin constraint),
+       same-net stubs (Mn.b or overlap and a bridge) and trunk ends (Mn.b / 2
+       from the sides). The unsat message now names the landing cap. Unit
+       test ``two nets that land on one spot are unroutable and fail naming
+       the clash``.
+   * - A8
+     - One-site gaps between cells break Act.b between rings.
+     - minor
+     - Open, the same as case 1 of section 2. ``brief:block:routed``.
+   * - A9
+     - The VSS join through diffusion leaves LVS blind to a cut VSS rail in a
+       block.
+     - minor
+     - Open for the block, stated in doc/template.rst section 4.
+       ``brief:block:routed``.
+   * - A10
+     - A stretched gate bar had no stated side margin.
+     - minor
+     - Already handled: landings lie on Metal2 tracks, so a bar ends 0.095
+       from a side, above M1.b / 2, and GatPoly never stretches. Stated in
+       T12.
+
+The reader also noted that the placement resource count was far above its
+measured use. The default is now 2,000,000 against 79,707 used by efs_bias.
+
+4. Figures of the last full run
 ===============================
 
 The figures below are those of ``signoff run signoff/efsteer.toml`` on the

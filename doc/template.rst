@@ -89,11 +89,15 @@ The template rules are listed below.
        reach it.
    * - T12
      - Nothing but the ring, the rails, VDD and the bias tracks reaches a side
-       of the cell. In-cell Metal2 and Metal3 keep Mn.b / 2 from each side.
+       of the cell. In-cell Metal2 and Metal3 keep Mn.b / 2 from each side,
+       and a gate bar stretched in Metal1 keeps M1.b / 2. GatPoly never leaves
+       its unit.
    * - T13
-     - In-cell Metal2 and Metal3 stay out of the rail bands y < 0.35,
-       6.37 < y < 7.07 and y > 7.21, so that the block's power straps can drop
-       via stacks onto VSS and VDD at any x.
+     - In-cell Metal2 and Metal3 stay out of the rail bands y < 0.45,
+       6.36 < y < 7.08 and y > 7.11, so that the block's power straps can drop
+       via stacks onto VSS and VDD at any x. Each band is its rail grown by
+       Mn.b, so a via pad as wide as the rail still keeps Mn.b from in-cell
+       metal.
    * - T14
      - Every shape lies on the 5 nm grid.
 
@@ -165,17 +169,32 @@ The side margins below are derived from the same values.
 4. Cells beside each other
 ==========================
 
-Abutted cells share their ring, rails, VDD and bias tracks. Cells that are not
-abutted need a gap of two sites or more: one site apart, the rings' Activ
-lies 0.18 apart, below Act.b, and the gap holds no filler yet. The routed
-block that would show this is not built yet, and the case stands on the
-pending list.
+Abutted cells share their ring, rails, VDD and bias tracks. A block that uses
+the cells must meet the conditions below, which a single cell cannot show.
+The routed block that would show them is not built yet, and they stand on the
+pending list under ``brief:block:routed``.
+
+* Cells that are not abutted need a gap of two sites or more. One site apart,
+  the rings' Activ lies 0.18 apart, below Act.b, and no filler cell exists yet.
+* Rows flipped in Y put their NWells 0.84 apart across the shared VSS rail.
+  That meets NW.b only while both wells are one net, so every row's VDD must
+  be joined in metal (the block's straps) before DRC. Two wells on different
+  nets need NW.b1.
+* Signal pins sit on x = 0.24 + 0.48 j, half a pitch off the kit's Metal2
+  router tracks at x = 0.48 j. The block flow must set its Metal2 tracks with
+  an offset of 0.24, and keep strap via stacks off the pin channels of T11.
+* The VSS rails of a row are joined inside each cell only through the ring's
+  diffusion, and the kit's LVS deck joins every ptap through the substrate. A
+  cut rail or a missing strap therefore still passes LVS, and the block needs
+  a metal-only continuity check of VSS.
 
 5. Resistors
 ============
 
 An rhigh body stands upright across the three NMOS rows, with its GatPoly
 from y = 0.79 (pSD.b and Rhi.c above the ring's pSD) and its implants Rhi.c
-below the NWell. A body of w = 0.5 um may therefore be at most 2.79 um long.
+below the NWell. Its GatPoly also keeps 0.79 from each side, and an array
+keeps Act.b beyond its SalBlock from every NMOS unit, which puts NMOS Activ
+0.41 from the body (Sal.c and Sal.d ask 0.40, Rhi.c and pSD.d 0.36). A body of w = 0.5 um may therefore be at most 2.79 um long.
 Its SalBlock keeps Sal.c beyond the GatPoly, its contacts Rhi.d from the
 SalBlock, and its EXTBlock Rhi.e around the GatPoly.

@@ -12,7 +12,7 @@
 namespace efsteer {
 
 struct PlaceOptions {
-    unsigned rlimit = 50000000;   // z3 resource count, never a time
+    unsigned rlimit = 2000000;     // z3 resource count, never a time
     int max_sites   = 200;
 };
 

@@ -335,7 +335,9 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             for (unsigned i = 0; i < core.size() && i < 12; ++i)
                 clash += "\n  " + required.at(std::stoul(core[i].to_string().substr(1))).second;
         }
-        throw RouteError(fmt::format("{}: routing is unsat{}", cell_name, clash));
+        throw RouteError(fmt::format("{}: routing is unsat, with at most {} landings a stub and bars stretched "
+                                     "three sites at most{}",
+                                     cell_name, landing_limit, clash));
     }
     if (result == z3::unknown)
         throw RouteError(fmt::format("{}: routing undecided ({}) after rlimit {}", cell_name,

@@ -34,6 +34,13 @@ Template Template::derive_unchecked(const Rules& rules) {
     Coord upper_gate    = frame.track(frame.upper_gate_track);
     Coord load_gate     = frame.track(frame.load_gate_track);
 
+    // rail bands: a strap's via pad may cover a whole rail, so in-cell metal keeps Mn.b from it
+    Coord space     = rules.nm("Mn.b");
+    frame.band_low  = frame.vss_width / 2 + space;
+    frame.band_vdd0 = frame.track(frame.vdd_track) - frame.vdd_width / 2 - space;
+    frame.band_vdd1 = frame.track(frame.vdd_track) + frame.vdd_width / 2 + space;
+    frame.band_high = frame.height - frame.vss_width / 2 - space;
+
     frame.ntap0 = frame.track(frame.vdd_track) - frame.vdd_width / 2;
     frame.ntap1 = frame.track(frame.vdd_track) + frame.vdd_width / 2;
     frame.pmos_psd1 = frame.ntap0 - rules.nm("pSD.d");

@@ -46,10 +46,6 @@ struct Template {
     Coord nwell0       = 4620;
     Coord nwell1       = 7140;
     Coord nwell_margin = 420;
-    Coord band_low     = 350;
-    Coord band_vdd0    = 6370;
-    Coord band_vdd1    = 7070;
-    Coord band_high    = 7210;
     int tail_gate_track  = 4;
     int lower_gate_track = 7;
     int upper_gate_track = 10;
@@ -62,6 +58,7 @@ struct Template {
 
     // derived edges
     std::vector<Row> rows;
+    Coord band_low = 0, band_vdd0 = 0, band_vdd1 = 0, band_high = 0;  // rail bands of T13
     Coord ntap0 = 0, ntap1 = 0;          // ntap Activ under VDD
     Coord pmos_psd0 = 0, pmos_psd1 = 0;  // pSD of the load row, in y
     Coord pmos_psd_margin = 0;           // pSD of the load row, from each side

@@ -56,6 +56,7 @@ TEST_CASE("two nets that land on one spot are unroutable and fail naming the cla
     } catch (const RouteError& error) {
         std::string message = error.what();
         CHECK(message.find("clash_cell: routing is unsat") != std::string::npos);
+        CHECK(message.find("landings a stub") != std::string::npos);
         CHECK(message.find("Metal2 spacing") != std::string::npos);
     }
 }

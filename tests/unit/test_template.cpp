@@ -56,6 +56,10 @@ TEST_CASE("template rows follow from the deck") {
     CHECK(frame.ntap_margin == 660);
     CHECK(frame.pmos_psd0 == 4960);
     CHECK(frame.pmos_psd1 == 6390);
+    CHECK(frame.band_low == 450);
+    CHECK(frame.band_vdd0 == 6360);
+    CHECK(frame.band_vdd1 == 7080);
+    CHECK(frame.band_high == 7110);
 }
 
 TEST_CASE("a deck value just past the frame's room fails") {
