@@ -439,7 +439,7 @@ command with ``--max-step 1p``. The largest differences are listed below.
 
 The static power of ``efs_buf_1`` is its tail current times the supply, and
 the bench ``buf_dc`` measures that current on its own (``tail_error_pct``). On
-the extracted netlist at ss_1p08V_125C the bench gives a tail current 4.03 %
+the extracted netlist at ss_1p08V_125C the bench gives a tail current 4.04 %
 below 50 uA, which is 51.82 uW at 1.08 V; the Liberty figure is 51.82 uW
 (``lib/efsteer_ss_1p08V_125C.lib``, bench figure from
 ``signoff run signoff/efsteer.toml --only spec``). The two agree within
