@@ -14,6 +14,17 @@ The cells of this release are listed below.
 | efs_bias | replica bias: VBN and VRFP from a 50 uA IREF | CDL, GDS (built), LEF, Liberty, Verilog |
 | efs_buf_1 | MCML buffer; Z follows A, ZN is its complement | CDL, GDS (built), LEF, Liberty, Verilog |
 
+## Status
+
+Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty and
+rebuilt at tt_1p20V_25C and ss_1p08V_125C, and every efs_bias row of the
+specification. efs_buf_1 misses the 30-sample swing mismatch row, and its
+Liberty leakage differs from signoff's rig by the bias fixture's current.
+`signoff/pending` lists these and every cell, block and study of the brief
+not yet built, each with its reason. The pages under `doc/` give the
+template, the generator, the characterisation, the cells' figures, two
+studies and the design review table.
+
 ## Commands
 
 Build the tool and the library (tool, CDL, GDS, LEF, extraction, Liberty and
