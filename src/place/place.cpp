@@ -9,6 +9,8 @@
 #include <fmt/format.h>
 #include <z3++.h>
 
+#include "place/count.hpp"
+
 namespace efsteer {
 
 namespace {
@@ -42,9 +44,7 @@ Placement place(const std::string& cell, const std::vector<Unit>& units,
 
     z3::context context;
     z3::optimize solver(context);
-    z3::params params(context);
-    params.set("rlimit", options.rlimit);
-    solver.set(params);
+    limit_count(context, solver, options.rlimit);
 
     auto value = [&](Coord nm) { return context.int_val(static_cast<int64_t>(nm / grid)); };
     z3::expr sites = context.int_const("sites");
@@ -165,11 +165,7 @@ Placement place(const std::string& cell, const std::vector<Unit>& units,
     solver.minimize(wire_sum);
 
     z3::check_result result = solver.check();
-    auto statistics         = solver.statistics();
-    unsigned long long used = 0;
-    for (unsigned i = 0; i < statistics.size(); ++i)
-        if (statistics.key(i) == "rlimit count")
-            used = statistics.is_uint(i) ? statistics.uint_value(i) : static_cast<unsigned long long>(statistics.double_value(i));
+    unsigned long long used = count_used(solver);
     if (result == z3::unsat) throw PlaceError(fmt::format("{}: placement is unsat", cell));
     if (result == z3::unknown)
         throw PlaceError(fmt::format("{}: placement undecided ({}) after rlimit {}", cell,

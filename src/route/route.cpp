@@ -11,6 +11,8 @@
 #include <fmt/format.h>
 #include <z3++.h>
 
+#include "place/count.hpp"
+
 namespace efsteer {
 
 namespace {
@@ -168,9 +170,7 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
 
     z3::context context;
     z3::optimize solver(context);
-    z3::params params(context);
-    params.set("rlimit", options.rlimit);
-    solver.set(params);
+    limit_count(context, solver, options.rlimit);
     auto value = [&](Coord nm) { return context.int_val(static_cast<int64_t>(nm / grid)); };
     std::vector<std::pair<z3::expr, std::string>> required;
     auto require = [&](const z3::expr& condition, const std::string& label) {
@@ -311,12 +311,8 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
     solver.minimize(cost);
 
     z3::check_result result = solver.check();
-    auto statistics         = solver.statistics();
     Routing routing;
-    for (unsigned i = 0; i < statistics.size(); ++i)
-        if (statistics.key(i) == "rlimit count")
-            routing.rlimit_used = statistics.is_uint(i) ? statistics.uint_value(i)
-                                                        : static_cast<unsigned long long>(statistics.double_value(i));
+    routing.rlimit_used = count_used(solver);
     if (result == z3::unsat) {
         // name the constraints that clash, from a core of the same problem
         z3::solver core_solver(context);
