@@ -208,9 +208,9 @@ Each was checked against the design as built. The table gives the outcome.
 ==============================================
 
 The template of doc/template.rst and the generator of doc/cells.rst change
-plan sections 3 and 4.2 to 4.4. They were reviewed again by a reader who got
-only the requirements and the plan with those two pages. The cases and their
-outcome are listed below, most serious first.
+plan sections 3 and 4.2 to 4.4. They went through a second design review
+whose only input was the requirements and the plan with those two pages. The
+cases and their outcome are listed below, most serious first.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +287,7 @@ outcome are listed below, most serious first.
        from a side, above M1.b / 2, and GatPoly never stretches. Stated in
        T12.
 
-The reader also noted that the placement resource count was far above its
+The review also noted that the placement resource count was far above its
 measured use. The default is now 2,000,000 against 79,707 used by efs_bias.
 
 4. Figures of the last full run
