@@ -293,6 +293,90 @@ measured use. The default is now 2,000,000 against 79,707 used by efs_bias.
 4. Figures of the last full run
 ===============================
 
-The figures below are those of ``signoff run signoff/efsteer.toml`` on the
-extracted netlists of the committed layouts.
+The figures below are the worst values of ``signoff run signoff/efsteer.toml``
+in ``.ci/run`` on a clean clone, on the extracted netlists of the committed
+layouts, over tt_1p20V_25C and ss_1p08V_125C and each row's sweep.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+     - Status
+   * - buf_swing
+     - 3.24 %
+     - ss
+     - -10 to 10 %
+     - met
+   * - buf_swing_rail_offset
+     - -11.26 %
+     - tt
+     - -15 to 15 %
+     - met
+   * - buf_gain_a
+     - 1.55
+     - ss
+     - 1.0 or more
+     - met
+   * - buf_vsr
+     - 0.998
+     - ss
+     - 0.95 or more
+     - met
+   * - buf_noise_margin
+     - 0.166 V
+     - ss
+     - 0.1 V or more
+     - met
+   * - buf_tail
+     - -4.04 %
+     - ss
+     - -10 to 10 %
+     - met
+   * - buf_headroom
+     - 84.4 mV
+     - ss
+     - 50 mV or more
+     - met
+   * - buf_delay (stretch)
+     - 297 ps
+     - ss
+     - 100 ps or less
+     - missed
+   * - buf_toggle (stretch)
+     - 0.25 GHz
+     - tt
+     - 5 GHz or more
+     - missed
+   * - buf_swing_mismatch
+     - 66.1 % (17 of 30 outside)
+     - tt, sample 14
+     - -15 to 15 %
+     - missed, pending
+   * - bias_vbn
+     - 0.422 V
+     - tt
+     - 0.35 to 0.65 V
+     - met
+   * - bias_vrfp
+     - 0.181 V
+     - ss, -40 C, 1.08 V
+     - 0.12 to 0.70 V
+     - met
+   * - bias_supply
+     - 83.9 uA
+     - tt
+     - 200 uA or less
+     - met
+   * - bias_phase_margin
+     - 73.1 degrees
+     - tt, 1 tail, -40 C, 1.32 V
+     - 60 degrees or more
+     - met
+   * - bias_settle
+     - 174.6 ns
+     - ss, 64 tails, -40 C, 1.08 V
+     - 200 ns or less
+     - met
