@@ -47,12 +47,6 @@ std::vector<Landing> nearest(std::vector<Landing> landings, Coord x, std::size_t
     return landings;
 }
 
-int fixed_track(const std::string& net, const Template& frame) {
-    if (net == "VBN") return frame.vbn_track;
-    if (net == "VRFP") return frame.vrfp_track;
-    return -1;
-}
-
 }  // namespace
 
 std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals) {
@@ -62,13 +56,12 @@ std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals) {
         for (auto& other : joined) {
             if (other.net != terminal.net || other.anchor != terminal.anchor) continue;
             if (other.landings.empty() || terminal.landings.empty()) continue;
-            bool same_y = other.landings.front().y == terminal.landings.front().y;
-            bool touch  = std::any_of(other.landings.begin(), other.landings.end(), [&](const Landing& a) {
+            bool touch = std::any_of(other.landings.begin(), other.landings.end(), [&](const Landing& a) {
                 return std::any_of(terminal.landings.begin(), terminal.landings.end(),
                                    [&](const Landing& b) { return a.x == b.x && a.y == b.y; });
             });
             // rail anchors are joined by the rail itself
-            if ((same_y && touch) || other.anchor) {
+            if (touch || other.anchor) {
                 other.bar_x0 = std::min(other.bar_x0, terminal.bar_x0);
                 other.bar_x1 = std::max(other.bar_x1, terminal.bar_x1);
                 for (const auto& landing : terminal.landings)
@@ -125,7 +118,7 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
     }
     for (const auto& pin : pins) by_net[pin.net].push_back({pin.net, "pin", {}, true, false, false, false, "", 0, 0, false});
 
-    // a net already whole in Metal1 needs nothing; its rail anchors serve as one terminal
+    // a net already whole in Metal1 needs nothing; join_terminals made its rail anchors one terminal
     std::vector<Stub> stubs;
     std::vector<std::string> nets;
     for (const auto& [net, list] : by_net) {
@@ -134,8 +127,6 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
         if (!anchors.empty()) {
             if (kept.empty()) continue;
             Stub anchor = anchors.front();
-            for (std::size_t i = 1; i < anchors.size(); ++i)
-                anchor.landings.insert(anchor.landings.end(), anchors[i].landings.begin(), anchors[i].landings.end());
             Coord centre = 0;
             std::size_t count = 0;
             for (const auto& stub : kept)
@@ -146,7 +137,7 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             if (count) anchor.landings = nearest(anchor.landings, centre / static_cast<Coord>(count), landing_limit);
             kept.push_back(anchor);
         }
-        int fixed = fixed_track(net, frame);
+        int fixed = frame.bias_track(net);
         if (kept.size() == 1 && fixed < 0 && !kept.front().pin && kept.front().bridged) continue;
         if (kept.size() < 2 && fixed < 0)
             throw RouteError(fmt::format("{}: net {} has one terminal only ({})", cell_name, net, kept.front().owner));
@@ -181,7 +172,7 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
     // ---- trunk of each net: a Metal3 track, or the net's own bias track
     std::map<std::string, z3::expr> track, low, high, on_bias;
     for (const auto& net : nets) {
-        int fixed   = fixed_track(net, frame);
+        int fixed   = frame.bias_track(net);
         z3::expr t  = context.int_const(("track_" + net).c_str());
         z3::expr lo = context.int_const(("low_" + net).c_str());
         z3::expr hi = context.int_const(("high_" + net).c_str());

@@ -15,6 +15,12 @@ const Row& Template::row(const std::string& name) const {
     throw KitError(fmt::format("the template has no row {}", name));
 }
 
+int Template::bias_track(const std::string& net) const {
+    if (net == "VBN") return vbn_track;
+    if (net == "VRFP") return vrfp_track;
+    return -1;
+}
+
 bool Template::in_band(Coord y0, Coord y1) const {
     return y0 < band_low || y1 > band_high || (y1 > band_vdd0 && y0 < band_vdd1);
 }

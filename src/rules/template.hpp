@@ -69,6 +69,7 @@ struct Template {
     std::vector<TemplateCheck> checks;
 
     Coord track(int k) const { return track_pitch * k; }
+    int bias_track(const std::string& net) const;  // VBN or VRFP, else -1
     const Row& row(const std::string& name) const;
     bool in_band(Coord y0, Coord y1) const;
 

@@ -100,7 +100,7 @@ BuildResult build_cell(const std::string& name, const Rules& rules, const Templa
         if (pin.use == "signal") {
             pins.push_back({pin.name, lef_direction(pin)});
         } else if (pin.use == "bias") {
-            int track    = pin.name == "VBN" ? frame.vbn_track : pin.name == "VRFP" ? frame.vrfp_track : -1;
+            int track = frame.bias_track(pin.name);
             if (track < 0) throw std::runtime_error(fmt::format("{}: bias pin {} has no template track", name, pin.name));
             Coord y = frame.track(track), half = frame.bias_width / 2;
             cell.pins.push_back({pin.name, "Metal3", {{0, y - half, cell.width, y + half}}, lef_direction(pin), "ANALOG"});
