@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_place.cpp: z3 placement and the planted spacing fault
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
@@ -101,4 +102,82 @@ TEST_CASE("a cell wider than its site limit is unsat and fails") {
     PlaceOptions narrow;
     narrow.max_sites = 10;
     CHECK_THROWS_AS(place("efs_buf_1", buffer_units(rules, frame), buffer_pairs(), rules, frame, narrow), PlaceError);
+}
+
+TEST_CASE("the pairs of efs_buf_1 mirror about the centre line, and split pairs sit A B B A") {
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    auto units     = buffer_units(rules, frame);
+    Placement placement = place("efs_buf_1", units, buffer_pairs(), rules, frame, PlaceOptions{});
+
+    // doubled centres, so that odd widths stay exact
+    auto halves_of = [&](const std::string& device) {
+        std::vector<std::pair<Coord, std::string>> found;
+        for (const auto& unit : units)
+            if (unit.device == device) found.push_back({2 * placement.x.at(unit.name) + unit.width, device});
+        std::sort(found.begin(), found.end());
+        return found;
+    };
+    int split = 0;
+    for (const auto& pair : buffer_pairs()) {
+        INFO(pair[0] << " and " << pair[1]);
+        auto first = halves_of(pair[0]), second = halves_of(pair[1]);
+        REQUIRE(first.size() == second.size());
+        if (first.size() == 1) {
+            CHECK(first[0].first + second[0].first == 2 * placement.width);
+            CHECK(first[0].first != second[0].first);
+            continue;
+        }
+        ++split;
+        REQUIRE(first.size() == 2);
+        CHECK(first[0].first + first[1].first == 2 * placement.width);
+        CHECK(second[0].first + second[1].first == 2 * placement.width);
+
+        std::vector<std::pair<Coord, std::string>> row = first;
+        row.insert(row.end(), second.begin(), second.end());
+        std::sort(row.begin(), row.end());
+        CHECK(row[0].second == row[3].second);
+        CHECK(row[1].second == row[2].second);
+        CHECK(row[0].second != row[1].second);
+    }
+    CHECK(split == 1);
+}
+
+TEST_CASE("a pair that a row order pushes off the centre line is unsat with the cell named") {
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    Coord least    = least_finger(rules, frame, "load");
+    std::vector<Unit> units;
+    for (const auto& [name, fingers] : {std::pair{"XP1", 2}, std::pair{"XP2", 2}, std::pair{"XPC", 8}}) {
+        auto made = mos_units(name, "load", true, rules.nm("Gat.a"), fingers * least, fingers, 1, "VRFP", "VDD", name,
+                              rules, frame);
+        units.insert(units.end(), made.begin(), made.end());
+    }
+    std::vector<std::vector<std::string>> order = {{"XP1", "XP2", "XPC"}}, pairs = {{"XP1", "XP2"}};
+
+    // free of the pair, the row packs into its least width
+    Placement packed = place("efs_pushed", units, {}, rules, frame, PlaceOptions{}, order);
+    Placement centred = place("efs_pushed", units, pairs, rules, frame, PlaceOptions{}, order);
+    CHECK(centred.sites > packed.sites);
+
+    PlaceOptions narrow;
+    narrow.max_sites = centred.sites - 1;
+    try {
+        place("efs_pushed", units, pairs, rules, frame, narrow, order);
+        FAIL("a pair off the centre line was placed");
+    } catch (const PlaceError& error) {
+        CHECK(std::string(error.what()).find("efs_pushed: placement is unsat") != std::string::npos);
+    }
+    CHECK_NOTHROW(place("efs_pushed", units, {}, rules, frame, narrow, order));
+}
+
+TEST_CASE("a cell description with a key that placement does not read is refused") {
+    std::string path = source_dir + "/tests/cases/cells/efs_mirror_key.toml";
+    try {
+        read_cell_spec(path);
+        FAIL("a [[mirror]] group was read and passed over");
+    } catch (const std::runtime_error& error) {
+        CHECK(std::string(error.what()).find("unknown key mirror") != std::string::npos);
+    }
+    CHECK_NOTHROW(read_cell_spec(source_dir + "/cells/efs_bias.toml"));
 }
