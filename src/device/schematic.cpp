@@ -8,6 +8,7 @@
 #include <cmath>
 #include <fstream>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -241,14 +242,19 @@ CellSpec read_cell_spec(const std::string& path) {
             if (names.empty()) throw std::runtime_error(fmt::format("{}: a [[row]] needs an order", path));
             spec.orders.push_back(names);
         }
-    for (const char* group : {"pair", "mirror"})
-        if (const auto* entries = table[group].as_array())
-            for (const auto& node : *entries) {
-                auto names = strings_of((*node.as_table())["devices"]);
-                for (const auto& name : names)
-                    if (!spec.device(name)) throw std::runtime_error(fmt::format("{}: {} names unknown device {}", path, group, name));
-                (std::string(group) == "pair" ? spec.pairs : spec.mirrors).push_back(names);
-            }
+    if (const auto* entries = table["pair"].as_array())
+        for (const auto& node : *entries) {
+            auto names = strings_of((*node.as_table())["devices"]);
+            for (const auto& name : names)
+                if (!spec.device(name)) throw std::runtime_error(fmt::format("{}: pair names unknown device {}", path, name));
+            spec.pairs.push_back(names);
+        }
+
+    // a key the placer would not read is refused rather than passed over
+    static const std::set<std::string> known = {"cell", "about", "ports", "legal", "drive", "pin", "device", "row", "pair"};
+    for (const auto& [key, node] : table)
+        if (!known.count(std::string(key.str())))
+            throw std::runtime_error(fmt::format("{}: unknown key {}", path, key.str()));
     return spec;
 }
 

@@ -62,7 +62,6 @@ struct CellSpec {
     std::vector<PinSpec> pins;
     std::vector<DeviceSpec> devices;
     std::vector<std::vector<std::string>> pairs;
-    std::vector<std::vector<std::string>> mirrors;
     std::vector<std::vector<std::string>> orders;  // left to right, a floorplan hint per row
 
     const PinSpec* pin(const std::string& name) const;
