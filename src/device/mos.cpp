@@ -12,6 +12,10 @@ namespace efsteer {
 
 Coord snap_up(Coord value, Coord grid) { return (value + grid - 1) / grid * grid; }
 
+Coord area_length(const Rules& rules, const std::string& rule, Coord width, Coord step) {
+    return snap_up(static_cast<Coord>(std::ceil(rules.um(rule) * 1e6 / width)), step);
+}
+
 namespace {
 
 // Metal1 bar that carries gate contacts and one Via1
@@ -32,9 +36,19 @@ struct Span {
     Coord y0 = 0, y1 = 0;
 };
 
-Span active_span(const Unit& unit, const Row& row) {
-    if (unit.pmos) return {row.active0, row.active0 + unit.finger};
-    return {row.active1 - unit.finger, row.active1};
+Span active_span(bool pmos, Coord finger, const Row& row) {
+    if (pmos) return {row.active0, row.active0 + finger};
+    return {row.active1 - finger, row.active1};
+}
+
+// Where diffusion contacts fit: inside the Activ, and clear of the gate bar's Metal1.
+Span contact_room(bool pmos, Span active, const Row& row, const Rules& rules) {
+    Coord enclosure = rules.nm("Cnt.c");
+    Coord clear     = gate_bar_half(rules) + rules.nm("M1.b") + rules.nm("M1.c1");
+    Span room{active.y0 + enclosure, active.y1 - enclosure};
+    if (pmos) room.y0 = std::max(room.y0, row.gate_track + clear);
+    else room.y1 = std::min(room.y1, row.gate_track - clear);
+    return room;
 }
 
 // Where the source strap lies: beyond the Activ, away from the gate bar.
@@ -48,6 +62,16 @@ Span strap_span(const Row& row, const Template& frame, const Rules& rules) {
 
 }  // namespace
 
+Coord least_finger(const Rules& rules, const Template& frame, const std::string& row_name) {
+    const Row& row = frame.row(row_name);
+    Coord contact  = rules.nm("Cnt.a");
+    for (Coord finger = snap_up(contact + 2 * rules.nm("Cnt.c"), kSizeStep);; finger += kSizeStep) {
+        Span room = contact_room(row.pmos, active_span(row.pmos, finger, row), row, rules);
+        if (room.y1 - room.y0 >= contact) return finger;
+        if (finger > row.height()) throw std::runtime_error(fmt::format("the {} row holds no diffusion contact", row_name));
+    }
+}
+
 std::vector<Unit> mos_units(const std::string& device, const std::string& row_name, bool pmos, Coord length,
                             Coord total_width, int fingers, int units, const std::string& gate,
                             const std::string& source, const std::string& drain, const Rules& rules,
@@ -60,8 +84,10 @@ std::vector<Unit> mos_units(const std::string& device, const std::string& row_na
     if (total_width % fingers != 0)
         throw std::runtime_error(fmt::format("{}: width {} nm is no whole number of {} fingers", device, total_width, fingers));
     Coord finger = total_width / fingers;
-    if (finger % 10 != 0 || finger < 300)
-        throw std::runtime_error(fmt::format("{}: finger width {} nm must be a multiple of 10 nm and at least 300 nm", device, finger));
+    Coord least  = least_finger(rules, frame, row_name);
+    if (finger % kSizeStep != 0 || finger < least)
+        throw std::runtime_error(fmt::format("{}: finger width {} nm must be a multiple of {} nm and at least {} nm in the {} row",
+                                             device, finger, kSizeStep, least, row_name));
     if (finger > row.height())
         throw std::runtime_error(fmt::format("{}: finger width {:.3f} um exceeds the {} row ({:.3f} um)", device,
                                              to_um(finger), row_name, to_um(row.height())));
@@ -101,7 +127,7 @@ std::vector<Unit> mos_units(const std::string& device, const std::string& row_na
         Coord pad_x1     = gate_x1 + unit.poly_overhang - rules.nm("Cnt.d") + rules.nm("M1.c1");
         unit.bar_x0      = std::min(first_col - reach, pad_x0);
         unit.bar_x1      = std::max(last_src + reach, pad_x1);
-        Coord bar_min    = snap_up(static_cast<Coord>(std::ceil(rules.um("M1.d") * 1e6 / (2 * gate_bar_half(rules)))), grid);
+        Coord bar_min    = area_length(rules, "M1.d", 2 * gate_bar_half(rules), grid);
         if (unit.bar_x1 - unit.bar_x0 < bar_min) unit.bar_x1 = unit.bar_x0 + bar_min;
         out.push_back(unit);
     }
@@ -121,7 +147,7 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
     std::vector<Terminal> terminals;
 
     const Row& row = frame.row(unit.row);
-    Span active    = active_span(unit, row);
+    Span active    = active_span(unit.pmos, unit.finger, row);
     Coord contact  = rules.nm("Cnt.a"), enclosure = rules.nm("Cnt.c"), gap = rules.nm("Cnt.f");
     Coord spacing  = rules.nm("Cnt.b"), endcap = rules.nm("M1.c1"), grid = rules.grid();
     Coord bar_half = gate_bar_half(rules);
@@ -164,9 +190,8 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
     terminals.push_back(gate);
 
     // contacts of each source and drain column, from the gate side outwards
-    Coord contact_lo = active.y0 + enclosure, contact_hi = active.y1 - enclosure;
-    if (unit.pmos) contact_lo = std::max(contact_lo, track + bar_half + rules.nm("M1.b") + endcap);
-    else contact_hi = std::min(contact_hi, track - bar_half - rules.nm("M1.b") - endcap);
+    Span room        = contact_room(unit.pmos, active, row, rules);
+    Coord contact_lo = room.y0, contact_hi = room.y1;
     int stack = static_cast<int>((contact_hi - contact_lo + spacing) / (contact + spacing));
     if (stack < 1)
         throw std::runtime_error(fmt::format("{}: a finger of {:.3f} um leaves no room for a source or drain contact",
@@ -193,7 +218,7 @@ std::vector<Terminal> draw_unit(const Unit& unit, Coord x, const Rules& rules, c
 
         // pad big enough for a Via1 and the Metal1 area rule
         Coord pad_h = std::max<Coord>({highest - lowest + 2 * endcap, rules.nm("V1.a") + 2 * rules.nm("V1.c1"),
-                                snap_up(static_cast<Coord>(std::ceil(rules.um("M1.d") * 1e6 / pad_w)), grid)});
+                                area_length(rules, "M1.d", pad_w, grid)});
         Rect pad = unit.pmos ? Rect{cx - pad_w / 2, lowest - endcap, cx + pad_w / 2, lowest - endcap + pad_h}
                              : Rect{cx - pad_w / 2, highest + endcap - pad_h, cx + pad_w / 2, highest + endcap};
         cell.add("Metal1.drawing", pad, net);
@@ -261,6 +286,7 @@ std::vector<Terminal> draw_resistor(const Unit& unit, Coord x, const Rules& rule
     Coord body0   = base + head, body1 = body0 + unit.length, top = body1 + head;
     Coord implant = rules.nm("Rhi.c"), extblock = rules.nm("Rhi.e"), salblock = rules.nm("Sal.c");
     Coord half_metal = std::max(contact / 2 + endcap, rules.nm("V1.a") / 2 + rules.nm("V1.c"));
+    Coord half_head  = std::max(pad_width(rules), area_length(rules, "M1.d", 2 * half_metal, 2 * grid)) / 2;
 
     // series segments alternate, so a shared end meets its neighbour's head in Metal1
     std::vector<bool> flipped(unit.segments.size(), false);
@@ -290,7 +316,7 @@ std::vector<Terminal> draw_resistor(const Unit& unit, Coord x, const Rules& rule
                                {body1 + rules.nm("Rhi.d"), end2}}) {
             cell.add("Cont.drawing", {cx - contact / 2, y0, cx + contact / 2, y0 + contact}, net);
             Coord cy = y0 + contact / 2;
-            Rect head_metal{px0 + 20, cy - half_metal, px1 - 20, cy + half_metal};
+            Rect head_metal{cx - half_head, cy - half_metal, cx + half_head, cy + half_metal};
             cell.add("Metal1.drawing", head_metal, net);
 
             // a head beside a head of the same net is bridged in Metal1

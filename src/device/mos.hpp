@@ -76,4 +76,13 @@ bool may_merge(const Unit& left, const Unit& right, const Rules& rules);
 
 Coord snap_up(Coord value, Coord grid);
 
+// Device sizes are whole multiples of this step.
+constexpr Coord kSizeStep = 10;
+
+// Narrowest finger of ROW that holds a diffusion contact clear of the row's gate bar.
+Coord least_finger(const Rules& rules, const Template& frame, const std::string& row);
+
+// Length of a wire of WIDTH that meets the area RULE, rounded up to STEP.
+Coord area_length(const Rules& rules, const std::string& rule, Coord width, Coord step);
+
 }  // namespace efsteer
