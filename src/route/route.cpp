@@ -87,14 +87,15 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
     Coord via1       = rules.nm("V1.a");
     Coord via2       = rules.nm("Vn.a");
     Coord reach      = std::max(via1, via2) / 2 + std::max(rules.nm("V1.c1"), rules.nm("Vn.c1"));
-    Coord min_length = snap_up(static_cast<Coord>(std::ceil(rules.um("Mn.d") * 1e6 / m2_width)), grid);
-    Coord trunk_min  = snap_up(static_cast<Coord>(std::ceil(rules.um("Mn.d") * 1e6 / frame.bias_width)), grid);
+    Coord min_length = area_length(rules, "Mn.d", m2_width, grid);
+    Coord trunk_min  = area_length(rules, "Mn.d", frame.bias_width, grid);
     Coord bar_half   = rules.nm("V1.a") / 2 + rules.nm("V1.c");
-    Coord pin_length = 840;
+    Coord pin_length = frame.pin_length;
     Coord edge       = snap_up((m2_space + 1) / 2, grid);
     Coord pitch_x    = m2_width + m2_space;
-    int first_track = 3, last_track = 13;
-    std::size_t landing_limit = 6;
+    std::vector<int> trunk_tracks = frame.trunk_tracks();
+    std::size_t landing_limit     = options.landing_cap;
+    if (trunk_tracks.empty()) throw RouteError(fmt::format("{}: the template leaves no Metal3 track for a trunk", cell_name));
 
     // ---- stubs of every net
     std::vector<Terminal> terminals = join_terminals(all_terminals);
@@ -106,7 +107,7 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
                   terminal.row, terminal.bar_x0, terminal.bar_x1, terminal.bridged};
         if (stub.gate) {
             // the bar may be stretched along its track to a nearby Metal2 track
-            Coord stretch = 3 * frame.site, y = stub.landings.front().y;
+            Coord stretch = options.stretch_sites * frame.site, y = stub.landings.front().y;
             std::vector<Landing> beyond;
             for (Coord x = frame.site / 2; x + frame.site / 2 <= width; x += frame.site)
                 if ((x >= stub.bar_x0 - stretch && x < stub.bar_x0) || (x > stub.bar_x1 && x <= stub.bar_x1 + stretch))
@@ -144,7 +145,7 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
         if (fixed >= 0) {
             // a riser joins a trunk off the bias track to the bias track
             Stub riser{net, "riser", {}, false, false, false, true, "", 0, 0, false};
-            Coord first = width, last = 0, reach_x = 4 * frame.site;
+            Coord first = width, last = 0, reach_x = options.riser_sites * frame.site;
             for (const auto& stub : kept)
                 for (const auto& landing : stub.landings) {
                     first = std::min(first, landing.x);
@@ -177,7 +178,10 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
         z3::expr lo = context.int_const(("low_" + net).c_str());
         z3::expr hi = context.int_const(("high_" + net).c_str());
         z3::expr own = fixed >= 0 ? (t == fixed) : context.bool_val(false);
-        require((t >= first_track && t <= last_track) || own, "track range of " + net);
+        z3::expr free_track = t >= trunk_tracks.front() && t <= trunk_tracks.back();
+        for (int k = trunk_tracks.front(); k < trunk_tracks.back(); ++k)
+            if (std::find(trunk_tracks.begin(), trunk_tracks.end(), k) == trunk_tracks.end()) free_track = free_track && t != k;
+        require(free_track || own, "track range of " + net);
         require(lo >= value(edge) && hi <= value(width - edge), "trunk inside the cell: " + net);
         require(own || hi - lo >= value(trunk_min), "trunk area: " + net);
         track.emplace(net, t);
@@ -323,8 +327,8 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
                 clash += "\n  " + required.at(std::stoul(core[i].to_string().substr(1))).second;
         }
         throw RouteError(fmt::format("{}: routing is unsat, with at most {} landings a stub and bars stretched "
-                                     "three sites at most{}",
-                                     cell_name, landing_limit, clash));
+                                     "{} sites at most{}",
+                                     cell_name, landing_limit, options.stretch_sites, clash));
     }
     if (result == z3::unknown)
         throw RouteError(fmt::format("{}: routing undecided ({}) after rlimit {}", cell_name,

@@ -11,8 +11,12 @@
 
 namespace efsteer {
 
+// Bounds on the z3 problem; each can make a routable cell unsat.
 struct RouteOptions {
-    unsigned rlimit = 400000000;  // z3 resource count, never a time
+    unsigned rlimit         = 400000000;  // z3 resource count, never a time
+    std::size_t landing_cap = 6;          // landings kept for one stub
+    int stretch_sites       = 3;          // a gate bar's reach beyond its ends
+    int riser_sites         = 4;          // a bias riser's reach beyond its net's landings
 };
 
 // A signal port drawn as a Metal2 pin on a Metal2 track.

@@ -4,6 +4,7 @@
 #include "rules/template.hpp"
 
 #include <algorithm>
+#include <cmath>
 
 #include <fmt/format.h>
 
@@ -19,6 +20,14 @@ int Template::bias_track(const std::string& net) const {
     if (net == "VBN") return vbn_track;
     if (net == "VRFP") return vrfp_track;
     return -1;
+}
+
+std::vector<int> Template::trunk_tracks() const {
+    std::vector<int> found;
+    for (int k = 0; k <= tracks; ++k)
+        if (k != vbn_track && k != vrfp_track && !in_band(track(k) - bias_width / 2, track(k) + bias_width / 2))
+            found.push_back(k);
+    return found;
 }
 
 bool Template::in_band(Coord y0, Coord y1) const {
@@ -102,6 +111,7 @@ Template Template::derive_unchecked(const Rules& rules) {
     check("T8 M1.a VDD width", frame.vdd_width, rules.nm("M1.a"));
     check("T9 Mn.a bias track width", frame.bias_width, rules.nm("Mn.a"));
     check("T9 Mn.b bias track pitch", frame.track_pitch - frame.bias_width, rules.nm("Mn.b"));
+    check("T11 Mn.d pin length", frame.pin_length, static_cast<Coord>(std::ceil(rules.um("Mn.d") * 1e6 / rules.nm("Mn.a"))));
     check("T2 Mn.b Metal2 track pitch", frame.site - rules.nm("Mn.a"), rules.nm("Mn.b"));
     check("T9 VBN clear of the low band", frame.track(frame.vbn_track) - frame.bias_width / 2, frame.band_low);
     check("T9 VRFP clear of the VDD band", frame.band_vdd0 - (frame.track(frame.vrfp_track) + frame.bias_width / 2), 0);

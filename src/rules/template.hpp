@@ -41,6 +41,7 @@ struct Template {
     int vbn_track      = 2;
     int vrfp_track     = 14;
     Coord bias_width   = 200;
+    Coord pin_length   = 840;
     Coord ring_width   = 300;
     Coord ring_psd     = 150;
     Coord nwell0       = 4620;
@@ -70,6 +71,7 @@ struct Template {
 
     Coord track(int k) const { return track_pitch * k; }
     int bias_track(const std::string& net) const;  // VBN or VRFP, else -1
+    std::vector<int> trunk_tracks() const;         // Metal3 tracks clear of the rail bands and bias tracks
     const Row& row(const std::string& name) const;
     bool in_band(Coord y0, Coord y1) const;
 

@@ -1,7 +1,9 @@
 // ---------------------------------------------------------------------------
 // test_route.cpp: z3 track assignment
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cstdlib>
+#include <map>
 
 #include <catch2/catch_test_macros.hpp>
 #include <fmt/format.h>
@@ -81,4 +83,55 @@ TEST_CASE("a net with one terminal fails") {
     CellLayout cell;
     std::vector<Terminal> lonely = {{"alone", "unit", {{2400, 2500}}, false, false, "lower"}};
     CHECK_THROWS_AS(route("lonely", lonely, {}, {}, 20 * frame.site, rules, frame, RouteOptions{}, cell), RouteError);
+}
+
+TEST_CASE("the trunk tracks are those clear of the rail bands and the bias tracks") {
+    Template frame = Template::derive(kit_rules());
+    std::vector<int> expected;
+    for (int k = frame.vbn_track + 1; k < frame.vrfp_track; ++k) expected.push_back(k);
+    CHECK(frame.trunk_tracks() == expected);
+    CHECK(expected.front() == 3);
+    CHECK(expected.back() == 13);
+}
+
+TEST_CASE("two trunks on one track keep Mn.b, and one grid step closer is unsat") {
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    Coord grid     = rules.grid();
+
+    // a frame whose VDD band comes down to the first trunk track, so both nets must share it
+    int shared       = frame.trunk_tracks().front();
+    Coord half_trunk = frame.bias_width / 2;
+    frame.band_vdd0  = frame.track(shared + 1) - half_trunk - grid;
+    REQUIRE(frame.trunk_tracks() == std::vector<int>{shared});
+
+    // landings half a track below it; trunks reach a via beyond their outer landings, and the gap must hold Mn.b
+    Coord reach = std::max(rules.nm("V1.a"), rules.nm("Vn.a")) / 2 + std::max(rules.nm("V1.c1"), rules.nm("Vn.c1"));
+    Coord least = 2 * reach + rules.nm("Mn.b");
+    Coord y = frame.track(shared) - frame.track_pitch / 2, width = 20 * frame.site;
+    Coord a0 = 4 * frame.site, a1 = a0 + 2 * frame.site;
+    auto two_nets = [&](Coord gap) {
+        return std::vector<Terminal>{{"n0", "left", {{a0, y}}, false, false, "lower"},
+                                     {"n0", "right", {{a1, y}}, false, false, "lower"},
+                                     {"n1", "left", {{a1 + gap, y}}, false, false, "lower"},
+                                     {"n1", "right", {{a1 + gap + 2 * frame.site, y}}, false, false, "lower"}};
+    };
+
+    CellLayout cell;
+    Routing routing = route("shared_track", two_nets(least), {}, {}, width, rules, frame, RouteOptions{}, cell);
+    CHECK(routing.track.at("n0") == shared);
+    CHECK(routing.track.at("n1") == shared);
+    std::map<std::string, Rect> trunks;
+    for (const auto& shape : cell.shapes)
+        if (shape.layer == "Metal3.drawing") trunks[shape.net] = shape.box;
+    REQUIRE(trunks.size() == 2);
+    CHECK(trunks.at("n1").x0 - trunks.at("n0").x1 >= rules.nm("Mn.b"));
+
+    CellLayout closer;
+    try {
+        route("shared_track", two_nets(least - grid), {}, {}, width, rules, frame, RouteOptions{}, closer);
+        FAIL("two trunks closer than Mn.b on one track were routed");
+    } catch (const RouteError& error) {
+        CHECK(std::string(error.what()).find("trunks of n0 and n1") != std::string::npos);
+    }
 }
