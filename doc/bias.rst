@@ -581,7 +581,224 @@ The limit is 200 ns. The longest time is 148.1 ns, at ss, -40 C and 1.08 V with
 64 tails, where VRFP has the furthest to fall and the OTA output current
 limits the slope.
 
-7. Extracted netlists
+7. Start-up
+===========
+
+The bench ``benches/bias_startup.sp`` starts efs_bias from a dead supply. VDD
+rises linearly from 0 V to its corner value in 100 ns, and IREF rises from 0 to
+50 uA over the same 100 ns. One efs_buf_1 loads VBN and VRFP, and its inputs
+rise with VDD to their high and low levels. Every source starts at zero, so
+the run begins from the operating point with every node at 0 V. The run lasts
+600 ns with time steps of at most 2 ns.
+
+VBN and VRFP at 600 ns are printed as ``vbn_startup_v`` and
+``vrfp_startup_v``. The settling time of each is the last moment at which it
+is more than 1% away from its value at 600 ns, counted from the start of the
+ramp (``vbn_settle_ns`` and ``vrfp_settle_ns``). The later of the two is
+printed as ``startup_ns``. The rows bias_startup_vbn and bias_startup_vrfp of
+``signoff/efsteer.toml`` hold the settled values to the ranges of the rows
+bias_vbn and bias_vrfp (section 4). The row bias_startup_settle limits
+``startup_ns`` to 400 ns, so that both values have stayed within 1% for the
+last 200 ns of the run before they are read. Each row runs at -40, 25 and
+125 C at both signoff corners with the corner's own supply, which makes six
+runs of the bench.
+
+The figures below were made at commit 7f429af on the schematic by
+``signoff sim signoff/efsteer.toml bias_startup --schematic --at temp=-40,25,125 --at vdd=1.08,1.2,1.32 -j 2``
+and on the extracted netlists by the same command without ``--schematic``,
+with the netlists that ``make all`` extracts from the committed cells. The
+table lists the runs at the supply of each corner. VBN and VRFP agree on both
+netlists to the digits of the table, and they equal the operating points that
+bias_dc gives at the same points to the five digits that signoff prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 10 10 14 14 14 14
+
+   * - Corner
+     - Temp (C)
+     - VDD (V)
+     - VBN (V)
+     - VRFP (V)
+     - VBN settles, schematic (ns)
+     - VBN settles, extracted (ns)
+     - VRFP settles, schematic (ns)
+     - VRFP settles, extracted (ns)
+   * - tt
+     - -40
+     - 1.20
+     - 0.446
+     - 0.357
+     - 93.9
+     - 93.9
+     - 135.9
+     - 138.2
+   * - tt
+     - 25
+     - 1.20
+     - 0.422
+     - 0.363
+     - 95.1
+     - 95.1
+     - 132.5
+     - 134.3
+   * - tt
+     - 125
+     - 1.20
+     - 0.382
+     - 0.387
+     - 96.5
+     - 96.4
+     - 129.5
+     - 130.1
+   * - ss
+     - -40
+     - 1.08
+     - 0.501
+     - 0.181
+     - 93.3
+     - 93.4
+     - 168.6
+     - 172.4
+   * - ss
+     - 25
+     - 1.08
+     - 0.478
+     - 0.182
+     - 94.6
+     - 94.6
+     - 164.0
+     - 167.0
+   * - ss
+     - 125
+     - 1.08
+     - 0.438
+     - 0.198
+     - 96.2
+     - 96.2
+     - 160.0
+     - 162.8
+
+Over all 18 runs of each netlist, at 1.08, 1.20 and 1.32 V, VBN lies between
+0.382 and 0.501 V and VRFP between 0.181 and 0.503 V. The longest settling
+time is 168.6 ns on the schematic and 172.4 ns on the extracted netlist, both
+at ss, -40 C and 1.08 V. VBN is within 1% shortly before the ramp ends, since
+it follows IREF through the diode and the last part of the current ramp moves
+it little. VRFP first rises with VDD through XCP and is then pulled down by the
+OTA after the ramp, as in section 6.
+
+The ideal IREF source drives its current whatever VDD is, so the IREF pin and
+VBN lie above VDD early in the ramp, up to about 40 ns at ss and -40 C. A
+reference that is supplied from VDD cannot do so, and its own start-up is not
+part of this bench.
+
+7.1 Voltage on the rhigh segments
+---------------------------------
+
+The kit's rhigh subcircuit in ``resistors_mod.lib`` uses the r3_cmc model
+(``rmod_rhigh``). The model compares the voltage from each terminal to the
+control node, which is the body terminal and lies at VSS in efs_bias, with its
+parameter vmax. Where the voltage is larger, it prints ``WARNING: V(i1,c)
+voltage is greater than specified by vmax`` (or ``V(i2,c)`` for the other
+terminal). The kit's model card does not set vmax, so the default of the
+r3_cmc source, 9.9e9 V, applies. The process specification of the kit
+(``libs.doc/doc/SG13G2_os_process_spec.pdf``, section 2.9) rates rhigh only by
+current density, 0.6 mA/um for 11 years at 105 C, and gives no voltage
+rating. The warning therefore marks no physical limit.
+
+The warning is printed during the operating point analysis of bias_dc. The
+first Newton attempt starts with every node at 0 V, where XNM is off, so the
+50 uA into IREF finds almost no conductance to VSS. In that attempt the
+terminals of XRF1 and XRF2 pass 9.9e9 V against VSS, and both segments print
+the warning. The attempt fails, and ngspice continues with dynamic gmin
+stepping, which converges without a warning. With
+the option ``noopiter`` added to the deck, ngspice skips the first attempt and
+starts with gmin stepping. The warning then does not appear, and the operating
+point is the same. The runs of
+``signoff sim signoff/efsteer.toml bias_dc --schematic --at temp=-40,25,125 --at vdd=1.08,1.2,1.32 -j 2``
+at commit 7f429af print the warning at ss, 25 C, 1.08 and 1.32 V and at tt,
+-40 C, 1.20 and 1.32 V. On the extracted netlists the same command without
+``--schematic`` prints it at ss, 25 C, 1.20 and 1.32 V and at tt, -40 C at
+every supply, where it names divider segments as well. At ss, -40 C and
+1.08 V, the first attempt ends on a singular matrix at node iref on both
+netlists, and no vmax warning is printed. The noopiter run was made on the
+extracted deck of tt, -40 C and 1.32 V.
+
+The start-up bench prints the settled voltage end to end of the feed segments
+(``feed_v``, for XRF1 and XRF2 in parallel) and of the divider segments above
+and below VREF (``upper_v`` for XR1 and XR2, ``lower_v`` for XR3 to XR6). The
+divider taps other than VREF carry no label in the layout, so each group is
+read as a whole and its voltage is shared by its equal segments in series. The
+largest of the three is printed as ``rhigh_max_v``, and the largest at any time
+of the run as ``rhigh_peak_v``. The largest voltage of a segment terminal
+against VSS, the voltage that the model compares with vmax, is printed as
+``rhigh_body_v``. No start-up run printed the warning, on either netlist.
+
+The table below gives the feed voltage and the largest segment voltage at each
+supply, from the same runs as the first table. Both agree on the schematic and
+on the extracted netlists to the digits of the table. The feed voltage does
+not depend on VDD. Both divider groups carry VDD/6 a segment, which is 0.180,
+0.200 and 0.220 V at the three supplies, at every corner and temperature on
+both netlists. On the schematic, the bench of commit bab83cb printed each of
+XR1 to XR6 on its own with the same command and gave VDD/6 for every segment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 20 20 20
+
+   * - Corner
+     - Temp (C)
+     - XRF1, XRF2 (V)
+     - Largest at 1.08 V (V)
+     - Largest at 1.20 V (V)
+     - Largest at 1.32 V (V)
+   * - tt
+     - -40
+     - 0.198
+     - 0.198
+     - 0.200
+     - 0.220
+   * - tt
+     - 25
+     - 0.171
+     - 0.180
+     - 0.200
+     - 0.220
+   * - tt
+     - 125
+     - 0.135
+     - 0.180
+     - 0.200
+     - 0.220
+   * - ss
+     - -40
+     - 0.245
+     - 0.245
+     - 0.245
+     - 0.245
+   * - ss
+     - 25
+     - 0.211
+     - 0.211
+     - 0.211
+     - 0.220
+   * - ss
+     - 125
+     - 0.167
+     - 0.180
+     - 0.200
+     - 0.220
+
+The largest segment voltage is 0.245 V, on XRF1 and XRF2 at ss and -40 C,
+where the worst-case rhigh sheet resistance and the negative temperature
+coefficient meet. ``rhigh_peak_v`` exceeds ``rhigh_max_v`` by at most 0.4 mV
+in any run. ``rhigh_body_v`` equals VDD in every run, at the VDD end of XR1.
+Since the kit gives no voltage rating for rhigh, no row holds these figures,
+and they are printed for the record. The current density stays well inside
+the kit's rating. XRF1 and XRF2 share IREF, so each carries 25 uA in a width
+of 0.5 um, and the divider carries about 24 uA at 1.20 V.
+
+8. Extracted netlists
 =====================
 
 The benches were also run on the netlists extracted from the committed layouts
@@ -759,7 +976,7 @@ tails and 0.02 pF more with one tail, so the limited OTA output current takes
 longer to pull VRFP down from the upper rail. Both rows are met with the
 limits of 60 degrees and 200 ns.
 
-8. Open points
+9. Open points
 ==============
 
 Every row of the specification that applies to efs_bias is met on the
@@ -770,3 +987,6 @@ below remain open.
   not a signoff corner, and the benches do not run there.
 * The replica error (replica output against VREF) is not a row of the
   specification. It shows in the swing rows of the cells that efs_bias biases.
+* The divider taps other than VREF carry no label in the layout, so the
+  start-up bench reads the divider of the extracted netlist in two groups
+  (section 7.1) and cannot show one segment on its own.
