@@ -10,12 +10,16 @@ CORNERS  := tt_1p20V_25C ss_1p08V_125C
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all tool views extract characterise update-views unit signoff test clean $(addprefix cell-,$(CELLS))
+.PHONY: all packages tool views extract characterise update-views unit signoff test clean $(addprefix cell-,$(CELLS))
 
 all: tool views extract characterise
 
+# ---- Debian packages of the build, installed where missing
+packages:
+	scripts/packages.sh
+
 # ---- tool
-tool:
+tool: packages
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS)
 

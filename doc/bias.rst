@@ -205,9 +205,11 @@ the template. Each rhigh segment is 0.5 um wide with its body at VSS.
      - 5
      - tail
 
-The OTA tail carries 1/8 of IREF (6.25 uA). Each output device carries about
-1.6 uA in balance, and the output sources or sinks up to about 3.1 uA when the
-pair is fully steered. The capacitance on VRFP is given in section 5.
+By the device ratios, the OTA tail carries 1/8 of IREF (6.25 uA). Each output
+device then carries about 1.6 uA in balance, and the output sources or sinks
+up to about 3.1 uA when the pair is fully steered. These three currents follow
+from the widths of the table above and were not simulated. The capacitance on
+VRFP is given in section 5.
 
 The decoupling and the OTA currents were chosen together in short ngspice runs
 of the schematic. A larger OTA current shortens settling but moves the

@@ -17,7 +17,11 @@ copies the rebuilt LEF, CDL, Liberty and Verilog over the committed views.
 2. Devices
 ==========
 
-A MOS device is split into units of whole fingers. A unit shares one
+A MOS device is split into units of whole fingers. Widths are multiples of
+10 nm, and a finger is at least as wide as its row needs for one source or
+drain contact: Cnt.a with Cnt.c on both sides, and contacts that stop M1.b
+and M1.c1 short of the gate bar's Metal1. That least finger is 0.35 um in
+every row of the present deck, and 10 nm less is refused. A unit shares one
 diffusion, with a source column at each end when its finger count is even.
 Gate fingers are joined by a GatPoly bar on the row's gate track, under a
 Metal1 bar that reaches every source column. Drain columns leave the row on
@@ -40,6 +44,11 @@ with both halves mirrored (common centroid). A ``[[row]]`` entry gives a
 left-to-right order that the placer keeps, as a floorplan hint for large
 cells. The objective is lexicographic: the width in sites, then the summed
 span of every row, then the half-perimeter wirelength over unit centres.
+
+The description holds no other groups. Current mirrors are matched by size
+and by sitting in one row, and the placer takes no constraint for them, so a
+``[[mirror]]`` group or any other key that placement would not read stops the
+build with the key named.
 
 4. Routing
 ==========

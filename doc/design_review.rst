@@ -32,7 +32,7 @@ it in this repository. A finding whose part is not built yet names the row of
        Pairs 4 um, tail 8 um by 0.5 um.
      - For efs_buf_1, the spec rows buf_gain_a, buf_vsr and buf_headroom at
        tt_1p20V_25C and ss_1p08V_125C. The AND2 rows stay open with the cell
-       (``efsteer:spec:and2_*``, ``brief:cell:efs_and2_1``).
+       (``efsteer:spec:and2_*``, ``library:cell:efs_and2_1``).
    * - R2
      - efs_and2_1 at ss swings 15% below the buffer and a one-level replica,
        because its tail sees a lower VDS. AND2 driving AND2 gives VSR 0.937.
@@ -61,7 +61,7 @@ it in this repository. A finding whose part is not built yet names the row of
        the replica output added phase. A smaller OTA input pair (0.7 um by
        0.5 um) lowers the OTA's gm and the load on that node.
      - Spec rows bias_phase_margin and bias_settle at 1 and 64 tails over the
-       sweep. The ff corner itself is open (``brief:corner:ff``).
+       sweep. The ff corner itself is open (``library:corner:ff``).
    * - R5
      - Template of revision 1: gate contacts off the tracks, ring pSD 0.27
        from a tail gate, PMOS pSD enclosure 0.18, no room for the PMOS gate
@@ -77,7 +77,7 @@ it in this repository. A finding whose part is not built yet names the row of
      - serious
      - The flow's power step draws rails and bias tracks along every row and
        straps them on Metal4 through the bands of T13.
-     - Not built. ``efsteer:routed`` and ``brief:block:routed`` stay on the
+     - Not built. ``efsteer:routed`` and ``library:block:routed`` stay on the
        pending list.
    * - R7
      - 64 drive-1 tails in one row fed from the row ends drop 55 mV on VDD
@@ -86,7 +86,7 @@ it in this repository. A finding whose part is not built yet names the row of
      - Metal4 straps every 24 sites keep a row segment under 0.3 mA and
        1 mV.
      - The hand calculation waits for the flow's strap pitch
-       (``brief:block:routed``). The buf_swing_rail_offset row covers the
+       (``library:block:routed``). The buf_swing_rail_offset row covers the
        cell side.
    * - R8
      - Characterisation at 5 by 5 points over 12 cells needs about
@@ -106,7 +106,7 @@ it in this repository. A finding whose part is not built yet names the row of
      - ``efsteer cells`` prints the rlimit used by each placement and
        routing (doc/cells.rst); unit test ``two nets that land on one spot
        are unroutable and fail naming the clash``. Demonstrator not built
-       (``brief:demo:compressor``).
+       (``library:demo:compressor``).
    * - R10
      - The z3 spacing fault can pass unseen, since Act.b binds only between
        separate diffusions in one row.
@@ -120,7 +120,7 @@ it in this repository. A finding whose part is not built yet names the row of
      - A two-level tree of A, B and C alone cannot form MAJ3 for efs_fa_1.
      - minor
      - The adder is three two-level stages.
-     - Not built (``brief:cell:efs_fa_1``).
+     - Not built (``library:cell:efs_fa_1``).
    * - R12
      - Verilog written by two steps made a clean rebuild depend on step
        order.
@@ -139,7 +139,7 @@ it in this repository. A finding whose part is not built yet names the row of
      - Each pin's Metal2 track is free to the top or bottom of the cell and
        open in the LEF (T11).
      - The router's free-column constraint and the signoff lef check. The
-       demonstrator build is open (``brief:demo:compressor``).
+       demonstrator build is open (``library:demo:compressor``).
    * - R15
      - A 60 kOhm rppd divider fixes the bias cell's width.
      - minor
@@ -177,7 +177,7 @@ Each was checked against the design as built. The table gives the outcome.
      - The case holds for the frame as drawn. The rule (abut, or leave two
        sites or more) is written in doc/template.rst section 4. A filler
        cell and a routed block with a one-site gap are not built, and the
-       case stays under ``brief:block:routed``.
+       case stays under ``library:block:routed``.
    * - 2
      - The two VSS rails cannot be joined by metal inside a cell without
        crossing VDD or entering a rail band of T13.
@@ -202,7 +202,7 @@ Each was checked against the design as built. The table gives the outcome.
        signoff/efsteer.toml bias_tran --schematic``). That load waits for a
        bias loop that settles with it. The row stands in ``signoff/pending``,
        and a sizing target in ``efsteer size`` is not built
-       (``brief:sizing:efsteer_size``).
+       (``library:sizing:efsteer_size``).
 
 3. Review of the amended template and routing
 ==============================================
@@ -240,7 +240,7 @@ cases and their outcome are listed below, most serious first.
        while both wells are one net.
      - serious
      - Open for the block. doc/template.rst section 4 states that every row's
-       VDD must be joined in metal before DRC. ``brief:block:routed``.
+       VDD must be joined in metal before DRC. ``library:block:routed``.
    * - A4
      - Two source nets in one lower or upper row would need two straps in a
        band that holds one.
@@ -260,7 +260,7 @@ cases and their outcome are listed below, most serious first.
      - Pins sit half a pitch off the kit's Metal2 router tracks.
      - serious
      - Open for the block. doc/template.rst section 4 asks the flow for a
-       Metal2 track offset of 0.24. ``brief:block:routed``.
+       Metal2 track offset of 0.24. ``library:block:routed``.
    * - A7
      - Risers, same-net stubs and trunks at the outermost track might escape
        the spacing rules; the landing cap can make a routable cell unsat.
@@ -273,13 +273,13 @@ cases and their outcome are listed below, most serious first.
    * - A8
      - One-site gaps between cells break Act.b between rings.
      - minor
-     - Open, the same as case 1 of section 2. ``brief:block:routed``.
+     - Open, the same as case 1 of section 2. ``library:block:routed``.
    * - A9
      - The VSS join through diffusion leaves LVS blind to a cut VSS rail in a
        block.
      - minor
      - Open for the block, stated in doc/template.rst section 4.
-       ``brief:block:routed``.
+       ``library:block:routed``.
    * - A10
      - A stretched gate bar had no stated side margin.
      - minor

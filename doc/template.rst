@@ -7,13 +7,24 @@ efsteer cell template (T1 to T14)
 
 Every efsteer cell is drawn in one frame of 18 horizontal tracks of 0.42 um,
 7.56 um tall, in whole sites of 0.48 um. Coordinates are in um from the cell's
-lower left corner, and W is the cell width. The row edges of T6, T7, T8 and
-T10 are not typed into the generator: ``efsteer`` derives them at run time
-from the kit's DRC deck values (``sg13g2_tech_default.json``) through the
-contact stack of section 2, and stops with the failed rule named when a deck
-value no longer fits the frame. The unit test ``template rows follow from the
-deck`` recomputes the table of section 3 from the installed deck and compares
-it with this page.
+lower left corner, and W is the cell width.
+
+The frame has two kinds of values. The fixed values are the template's own
+choices and are set in ``src/rules/template.hpp``: height, site, track pitch,
+the track of each row's gate contacts and of VDD, VBN and VRFP, the widths of
+the rails, the ring and the bias tracks, the pin length of T11, and the NWell
+of T6 (y = 4.62 to 7.14, 0.42 from each side). They are not derived. At run
+time ``Template::derive`` checks each of them against the kit's DRC deck
+values (``sg13g2_tech_default.json``) and stops with the failed rule named
+when one no longer fits, for example NW.d from the upper row to the NWell or
+Mn.d for the pin length. The row edges of T7 and T10, the ntap strip of T8,
+the load row's pSD, the side margins and the rail bands of T13 are derived:
+``Template::derive`` computes them from the fixed values and the deck values
+through the contact stack of section 2. The trunk tracks of the in-cell
+router are those of T2 that keep clear of the rail bands and the bias tracks
+(tracks 3 to 13). The unit test ``template rows follow from the deck``
+recomputes the table of section 3 from the installed deck and compares it
+with this page.
 
 The template rules are listed below.
 
@@ -83,7 +94,8 @@ The template rules are listed below.
        lower and upper rows join on a Metal1 strap M1.b above the gate bar of
        the row below.
    * - T11
-     - Signal pins are Metal2 on the Metal2 tracks of T2, 0.84 long. Each
+     - Signal pins are Metal2 on the Metal2 tracks of T2, 0.84 long, which
+       meets Mn.d. Each
        pin's track is free of other in-cell Metal2 from the pin to the top or
        the bottom of the cell, so a router that only has Metal1 and Metal2 can
        reach it.
@@ -172,7 +184,7 @@ The side margins below are derived from the same values.
 Abutted cells share their ring, rails, VDD and bias tracks. A block that uses
 the cells must meet the conditions below, which a single cell cannot show.
 The routed block that would show them is not built yet, and they stand on the
-pending list under ``brief:block:routed``.
+pending list under ``library:block:routed``.
 
 * Cells that are not abutted need a gap of two sites or more. One site apart,
   the rings' Activ lies 0.18 apart, below Act.b, and no filler cell exists yet.
@@ -195,6 +207,9 @@ An rhigh body stands upright across the three NMOS rows, with its GatPoly
 from y = 0.79 (pSD.b and Rhi.c above the ring's pSD) and its implants Rhi.c
 below the NWell. Its GatPoly also keeps 0.79 from each side, and an array
 keeps Act.b beyond its SalBlock from every NMOS unit, which puts NMOS Activ
-0.41 from the body (Sal.c and Sal.d ask 0.40, Rhi.c and pSD.d 0.36). A body of w = 0.5 um may therefore be at most 2.79 um long.
+0.41 from the body (Sal.c and Sal.d ask 0.40, Rhi.c and pSD.d 0.36). A body
+of w = 0.5 um may therefore be at most 2.79 um long.
 Its SalBlock keeps Sal.c beyond the GatPoly, its contacts Rhi.d from the
-SalBlock, and its EXTBlock Rhi.e around the GatPoly.
+SalBlock, and its EXTBlock Rhi.e around the GatPoly. Each head carries a
+Metal1 pad centred on its contact, 0.26 tall (M1.c1 around the contact) and
+0.35 wide, the least width that meets M1.d at that height.

@@ -1,0 +1,153 @@
+=================
+efsteer tunables
+=================
+
+1. Scope
+========
+
+The values below are the tool's and the benches' own choices. They bound a
+z3 problem, set a simulation grid or decide when a measured edge counts. None
+of them is a rule of the kit or a limit of the specification: rule values are
+read from the kit's DRC deck at run time, template values are stated in
+doc/template.rst, and limits come from ``signoff/efsteer.limits.toml``. Each
+tunable is named once in the file that the table gives, and changing one may
+change the layouts, the Liberty tables or a bench figure.
+
+2. Generator
+============
+
+The table below lists the bounds of the placement and routing problems.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 26 40
+
+   * - Name
+     - Value
+     - Where
+     - Reason
+   * - place rlimit
+     - 2,000,000
+     - ``PlaceOptions::rlimit``, ``--place-rlimit``
+     - z3 resource count of one placement, set from the measured use of
+       doc/cells.rst section 5 with room for larger cells
+   * - max sites
+     - 200
+     - ``PlaceOptions::max_sites``
+     - upper bound of the cell width in the placement problem (96 um)
+   * - route rlimit
+     - 400,000,000
+     - ``RouteOptions::rlimit``, ``--route-rlimit``
+     - z3 resource count of one routing, set from measured use
+   * - landing cap
+     - 6
+     - ``RouteOptions::landing_cap``
+     - landings kept for one stub, spread evenly along it; the routing count
+       of efs_bias grows steeply with more
+   * - stretch limit
+     - 3 sites
+     - ``RouteOptions::stretch_sites``
+     - reach of a gate bar beyond its ends, to a nearby Metal2 track
+   * - riser reach
+     - 4 sites
+     - ``RouteOptions::riser_sites``
+     - reach of a bias riser beyond its net's outer landings
+
+A cell that the bounds make unsat stops the build. The error names the cell,
+the landing cap and the stretch limit, so a routable cell refused by these
+bounds is told apart from a real clash.
+
+3. Characterisation
+===================
+
+The table below lists the grid and the edge rules of ``efsteer characterise``
+(doc/characterisation.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 26 36
+
+   * - Name
+     - Value
+     - Where
+     - Reason
+   * - table points
+     - 5 by 5
+     - ``--points``, ``make_grid``
+     - slews 10 to 640 ps and loads 2 to 64 fF in rounded geometric steps;
+       the grid that keeps CI within its budget
+   * - settle time
+     - 2 ns + 0.5 ns/fF
+     - ``settle_time``
+     - window after each ramp in which the output must settle
+   * - lead time
+     - 50 ps
+     - ``kLead`` in decks.cpp
+     - operating point held before each edge
+   * - time step
+     - settle time / 20
+     - ``--max-step``
+     - largest ngspice step; a tenth of the ramp bounds the first step
+   * - least swing
+     - 0.25 of the input swing
+     - ``kLeastSwing``
+     - least move of a switching output; a quiet output must move less
+   * - settled
+     - 0.5 % of the swing
+     - ``kSettled``
+     - most an output may move in the last fifth of its window
+   * - small-signal frequency
+     - 10 MHz
+     - ``kSmallSignalHertz``
+     - frequency of the capacitance of pins that do not switch
+
+4. Benches
+==========
+
+The table below lists the grids and search bounds of the project's benches.
+Each value is set in the deck named, and the benches print their figures as
+``name = value`` for ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 38
+
+   * - Name
+     - Value
+     - Deck
+     - Reason
+   * - transfer grid
+     - 0.5 mV over 16 mV windows
+     - buf_dc.sp
+     - gain at the zero crossing and the unity-gain points; a 16 mV coarse
+       sweep from -1.5 to 1.5 times the input swing places the windows
+   * - off-current search
+     - -1 to 25 uA, 1 uA then 10 nA over 210 nA
+     - buf_dc.sp
+     - sink current that restores an off level, for VSR; a level beyond
+       25 uA is reported as 25 uA, which fails the row
+   * - rail offset
+     - 5 mV on each rail
+     - buf_dc.sp
+     - cell rails 10 mV closer together than the bias cell's
+   * - FO4 transient
+     - 1 ps steps, 8.5 ns
+     - buf_tran.sp
+     - second edges of a 4 ns pulse through the chain
+   * - toggle search
+     - 50 MHz to 64 GHz, 12 log steps
+     - buf_tran.sp
+     - bisection on a log scale; ten periods at 50 steps a period, the last
+       three judged
+   * - settle
+     - 1 %, 0.2 ns steps over 1 us
+     - bias_tran.sp
+     - power-up to VRFP within 1 % of its final value
+   * - start-up
+     - 1 %, 0.5 ns steps over 600 ns
+     - bias_startup.sp
+     - VDD and IREF ramp in 100 ns; values read at 600 ns
+   * - loop gain
+     - 100 points a decade, 1 kHz to 10 GHz
+     - bias_ac.sp
+     - unity-gain frequency and phase of the replica loop
