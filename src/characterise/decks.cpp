@@ -120,7 +120,8 @@ Rig make_rig(const CellModel& cell, const Corner& corner, const Setup& setup, co
     }
     if (rig.supplies.empty()) throw Error(fmt::format("{} has no power or ground port", cell.name));
 
-    // fixture, with nodes named as the ports
+    // fixture, with nodes named as the ports and {vdd} as the corner's supply
+    rig.lines.push_back(fmt::format(".param vdd = {}", number(corner.vdd)));
     for (const auto& line : cell.fixture_lines) rig.lines.push_back(line);
 
     // levels of the signal inputs

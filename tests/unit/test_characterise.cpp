@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_characterise.cpp: measures, parsers and the RC hand comparison
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -57,6 +58,11 @@ std::string scratch(const std::string& name) {
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder.string();
+}
+
+std::string pdk_root() {
+    const char* root = std::getenv("PDK_ROOT");
+    return root ? root : "";
 }
 
 // A straight ramp of T from 0 to 1 into a first-order RC of tau, at time t after the ramp starts
@@ -467,4 +473,80 @@ TEST_CASE("results of an earlier run are kept and stale ones refused") {
     auto kept = from_json(slurp(path), path);
     CHECK(from_json(to_json(kept), "again").sweeps[0].outputs.at("Z").delay == kept.sweeps[0].outputs.at("Z").delay);
     CHECK_THROWS_AS(from_json(slurp(path).substr(0, 200), "cut"), Error);
+}
+
+// ---------------------------------------------------------------------------
+// Fixture on a supply of its own
+// ---------------------------------------------------------------------------
+TEST_CASE("a fixture on a supply of its own takes the corner's vdd and stays out of the cell's energy") {
+    REQUIRE(!pdk_root().empty());
+    auto paths   = case_paths(scratch("fixture-rig"));
+    paths.config = "tests/cases/characterise/own_supply/own.toml";
+    paths.cells  = "tests/cases/characterise/own_supply/cells";
+    auto setup   = read_setup(paths.config, paths.root);
+
+    // the bias cell borrows the fixture without its own instance
+    auto bias = load_cell(paths, setup, "efs_rc_bias");
+    CHECK(bias.fixture_lines == std::vector<std::string>{"vddb VDDB 0 {vdd}", "iref VDDB IREF 20u"});
+    CHECK(bias.fixture_cells.empty());
+    auto coupled = load_cell(paths, setup, "efs_rc_coupled");
+    CHECK(coupled.fixture_cells == std::vector<std::string>{"efs_rc_bias"});
+    CHECK(coupled.fixture_lines.size() == 3);
+    auto rig = make_rig(coupled, setup.typical(), setup, paths, pdk_root());
+    CHECK(std::count(rig.lines.begin(), rig.lines.end(), ".param vdd = 1.2") == 1);
+    CHECK(rig.supplies == std::vector<std::string>{"vs_vdd", "vs_vss"});
+
+    std::map<std::string, std::map<std::string, CellResult>> runs;
+    for (const std::string supply : {"own", "shared"}) {
+        Options options;
+        options.paths        = case_paths(scratch("fixture-" + supply));
+        options.paths.config = fmt::format("tests/cases/characterise/own_supply/{}.toml", supply);
+        options.paths.cells  = "tests/cases/characterise/own_supply/cells";
+        options.points       = 2;
+        options.jobs         = 2;
+        for (const auto& result : characterise(options)) runs[supply][result.cell] = result;
+    }
+
+    const double vdd = 1.2, swing = 0.4, coupling = 3e-15;
+    for (const auto& [supply, results] : runs) {
+        INFO(supply);
+        REQUIRE(results.size() == 2);
+        const auto& cell = results.at("efs_rc_coupled");
+        REQUIRE(cell.sweeps.size() == 1);
+
+        // CK gives a third of its charge back through RP1 of the bias cell; only vs_vdd counts it
+        for (std::size_t k = 0; k < 4; ++k) {
+            double load = cell.grid.loads[k % 2];
+            for (int edge : {0, 1}) {
+                double drawn = supply == "shared" ? (edge ? -1 : 1) * coupling * swing * vdd / 3 : 0;
+                for (const char* output : {"Z", "ZN"}) {
+                    INFO(output << " edge " << edge << " load " << load);
+                    CHECK_THAT(cell.sweeps[0].outputs.at(output).energy[edge][k], WithinAbs(drawn / 2 - 0.5 * load * vdd * vdd, 0.01e-15));
+                }
+            }
+        }
+
+        // VBN at vdd/3 from RN1 on the fixture's supply, into RB
+        REQUIRE(cell.leakage.size() == 2);
+        for (const auto& state : cell.leakage) CHECK_THAT(state.watts, WithinRel(vdd * vdd / 100e3 + (vdd / 3) * (vdd / 3) / 100e3, 0.001));
+        const auto& bias_result = results.at("efs_rc_bias");
+        REQUIRE(bias_result.leakage.size() == 1);
+        CHECK_THAT(bias_result.leakage[0].watts, WithinRel(vdd * vdd / 200e3 + vdd * vdd / 150e3 + 20e-6 * 20e-6 * 10e3, 0.001));
+        CHECK_THAT(bias_result.capacitance.at("IREF"), WithinRel(30e-15, 0.001));
+    }
+}
+
+TEST_CASE("a fixture naming a parameter that the rig does not set fails") {
+    std::string out = scratch("fixture-unknown");
+    Options options;
+    options.paths        = case_paths(out);
+    options.paths.config = "tests/cases/characterise/own_supply/unknown.toml";
+    options.paths.cells  = "tests/cases/characterise/own_supply/cells";
+    options.cells        = {"efs_rc_bias"};
+    options.points       = 2;
+    options.jobs         = 1;
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("efs_rc_bias.tt_1p20V_25C.static: ngspice ended with exit status 1"));
+
+    // the message quotes the end of the log, and the cause stands further up
+    CHECK_THAT(slurp(out + "/runs/0/efs_rc_bias.tt_1p20V_25C.static.log"), ContainsSubstring("Undefined parameter [vddb]"));
 }
