@@ -280,7 +280,9 @@ Sweep measure_sweep(const Rig& rig, const CellModel& cell, const SweepPlan& plan
                 bool after  = function.evaluate(edge ? high : low);
                 if (before == after) {
                     double moved = std::abs(wave.at(fmt::format("v({})", node_of(output)), to) - wave.at(fmt::format("v({})", node_of(output)), from));
-                    if (moved >= least) throw Error(fmt::format("{}: moves {:.4g} mV where its function holds it", what, moved * 1e3));
+                    if (moved >= least)
+                        throw Error(fmt::format("{}: a quiet output moves {:.4g} mV, no less than the {:.4g} mV of an edge", what,
+                                                moved * 1e3, least * 1e3));
                     continue;
                 }
                 auto measured = measure_edge(wave.time(), volts, cross, from, to, least, thresholds, what);
@@ -351,8 +353,9 @@ std::vector<StateLeakage> measure_leakage(const Rig& rig, const CellModel& cell,
             bool wanted_one = function.evaluate(states[k]);
             bool held       = wanted_one ? volts >= one : volts <= zero;
             if (!held)
-                throw Error(fmt::format("{} {} is at {:.4g} V with {}, where its function gives {}", cell.name, output, volts,
-                                        describe(states[k]), wanted_one ? 1 : 0));
+                throw Error(fmt::format("{} {} does not hold its level with {}: {:.6g} V, where a {} needs {} {:.6g} V", cell.name,
+                                        output, describe(states[k]), volts, wanted_one ? 1 : 0, wanted_one ? "at least" : "at most",
+                                        wanted_one ? one : zero));
         }
         found.push_back({cell.levels_of(states[k]), values.at(fmt::format("s{}_watts", k))});
     }

@@ -340,6 +340,68 @@ TEST_CASE("a missing ngspice fails") {
 }
 
 // ---------------------------------------------------------------------------
+// Levels an output holds
+// ---------------------------------------------------------------------------
+TEST_CASE("an output past its level in a leakage state fails") {
+    REQUIRE(!pdk_root().empty());
+    auto paths = case_paths(scratch("levels"));
+    auto setup = read_setup(paths.config, paths.root);
+    auto cell  = load_cell(paths, setup, "efs_rc_test");
+    auto rig   = make_rig(cell, setup.typical(), setup, paths, pdk_root());
+
+    // each output 0.1 mV inside its level
+    auto held = measure_leakage(rig, cell, slurp(kCases + "levels/held.txt"));
+    REQUIRE(held.size() == 2);
+    CHECK(held[0].inputs == std::map<std::string, int>{{"A", 0}, {"AN", 1}});
+    CHECK(held[1].inputs == std::map<std::string, int>{{"A", 1}, {"AN", 0}});
+    CHECK(held[0].watts == 1.44e-5);
+    CHECK(held[1].watts == 1.46e-5);
+
+    // one output 0.1 mV past its level, the other inside
+    const std::vector<std::pair<std::string, std::string>> past = {
+        {"s0_z_high.txt", "efs_rc_test Z does not hold its level with A=0: 0.9001 V"},
+        {"s0_zn_low.txt", "efs_rc_test ZN does not hold its level with A=0: 1.0999 V"},
+        {"s1_z_low.txt", "efs_rc_test Z does not hold its level with A=1: 1.0999 V"},
+        {"s1_zn_high.txt", "efs_rc_test ZN does not hold its level with A=1: 0.9001 V"}};
+    for (const auto& [file, message] : past) {
+        INFO(file);
+        CHECK_THROWS_WITH(measure_leakage(rig, cell, slurp(kCases + "levels/" + file)), ContainsSubstring(message));
+    }
+    CHECK_THROWS_WITH(measure_leakage(rig, cell, slurp(kCases + "levels/s1_zn_missing.txt")), ContainsSubstring("s1_zn"));
+}
+
+TEST_CASE("a quiet output that moves as far as an edge fails") {
+    REQUIRE(!pdk_root().empty());
+    auto paths = case_paths(scratch("quiet"));
+    auto setup = read_setup(paths.config, paths.root);
+    auto cell  = load_cell(paths, setup, "efs_rc_and2");
+    auto rig   = make_rig(cell, setup.typical(), setup, paths, pdk_root());
+    Thresholds thresholds;
+
+    // A switches with B low, so neither output may move 100 mV, a quarter of the input swing
+    Grid grid{{60e-12}, {2e-15}};
+    auto plans = plan_sweeps(cell, grid);
+    auto plan  = std::find_if(plans.begin(), plans.end(), [](const SweepPlan& one) { return one.pin == "A" && one.side.at("B") == 0; });
+    REQUIRE(plan != plans.end());
+    REQUIRE(!plan->switching);
+    REQUIRE(plan->points.size() == 1);
+    auto columns = sweep_deck(rig, *plan, thresholds, "quiet", 0).columns;
+    double end   = point_times(60e-12, 2e-15, thresholds).end;
+    auto wave    = [&](const std::string& file) { return read_waves(kCases + "quiet/" + file, columns, end); };
+
+    // 99.9 mV passes, 100.1 mV fails, on Z rising or on ZN falling
+    auto still = measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("still_fall.txt")});
+    CHECK(still.outputs.empty());
+    CHECK(still.quiet_energy[0].size() == 1);
+    CHECK(still.quiet_energy[1].size() == 1);
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("z_rise.txt"), wave("still_fall.txt")}),
+                      ContainsSubstring("efs_rc_and2 Z with B=0, A rising") && ContainsSubstring("a quiet output moves 100.1 mV"));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("zn_fall.txt")}),
+                      ContainsSubstring("efs_rc_and2 ZN with B=0, A falling") && ContainsSubstring("a quiet output moves 100.1 mV"));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt")}), ContainsSubstring("1 waveforms for 1 points"));
+}
+
+// ---------------------------------------------------------------------------
 // Hand comparison: an RC cell through the whole flow
 // ---------------------------------------------------------------------------
 TEST_CASE("an RC cell characterises to its closed forms") {
@@ -454,7 +516,8 @@ TEST_CASE("an output that moves against its function fails") {
     options.paths.cells = "tests/cases/characterise/swapped";
     options.points      = 2;
     options.jobs        = 2;
-    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("where its function"));
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("efs_rc_test Z with -, A rising") &&
+                                                 ContainsSubstring("rises where its function says it falls"));
 }
 
 TEST_CASE("results of an earlier run are kept and stale ones refused") {
