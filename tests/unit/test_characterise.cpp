@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 #include <sys/wait.h>
@@ -63,6 +64,12 @@ std::string scratch(const std::string& name) {
 std::string pdk_root() {
     const char* root = std::getenv("PDK_ROOT");
     return root ? root : "";
+}
+
+std::size_t occurrences(const std::string& text, const std::string& piece) {
+    std::size_t count = 0;
+    for (auto at = text.find(piece); at != std::string::npos; at = text.find(piece, at + 1)) ++count;
+    return count;
 }
 
 // A straight ramp of T from 0 to 1 into a first-order RC of tau, at time t after the ramp starts
@@ -518,6 +525,58 @@ TEST_CASE("an output that moves against its function fails") {
     options.jobs        = 2;
     CHECK_THROWS_WITH(characterise(options), ContainsSubstring("efs_rc_test Z with -, A rising") &&
                                                  ContainsSubstring("rises where its function says it falls"));
+}
+
+TEST_CASE("worker folders keep their decks, logs and .spiceinit and no wave file") {
+    std::string out = scratch("folders");
+    Options options;
+    options.paths  = case_paths(out);
+    options.points = 2;
+    options.jobs   = 2;
+    characterise(options);
+
+    std::set<std::string> expected;
+    for (const auto& [cell, sweeps] : {std::pair{"efs_rc_and2", 4}, std::pair{"efs_rc_bias", 0}, std::pair{"efs_rc_test", 1}}) {
+        for (int k = 0; k < sweeps; ++k) expected.insert(fmt::format("{}.tt_1p20V_25C.sweep{}", cell, k));
+        expected.insert(fmt::format("{}.tt_1p20V_25C.static", cell));
+        expected.insert(fmt::format("{}.tt_1p20V_25C.small", cell));
+    }
+
+    std::set<std::string> decks, logs;
+    std::vector<std::string> waves, others;
+    std::size_t folders = 0;
+    for (const auto& folder : fs::directory_iterator(out + "/runs")) {
+        if (folder.path().filename() == "results") continue;
+        ++folders;
+        CHECK(fs::is_regular_file(folder.path() / ".spiceinit"));
+        for (const auto& file : fs::directory_iterator(folder.path())) {
+            std::string name = file.path().filename().string(), extension = file.path().extension().string();
+            if (name == ".spiceinit") continue;
+            if (extension == ".sp") {
+                decks.insert(file.path().stem().string());
+            } else if (extension == ".log") {
+                logs.insert(file.path().stem().string());
+            } else if (extension == ".txt") {
+                waves.push_back(name);
+            } else {
+                others.push_back(name);
+            }
+        }
+    }
+    CHECK(folders >= 1);
+    CHECK(folders <= 2);
+    CHECK(decks == expected);
+    CHECK(logs == expected);
+    CHECK(waves.empty());
+    CHECK(others.empty());
+
+    // the sweep decks write their wave files into these folders
+    std::size_t written = 0;
+    for (const auto& folder : fs::directory_iterator(out + "/runs")) {
+        auto deck = folder.path() / "efs_rc_test.tt_1p20V_25C.sweep0.sp";
+        if (fs::exists(deck)) written += occurrences(slurp(deck.string()), "wrdata efs_rc_test.tt_1p20V_25C.sweep0.");
+    }
+    CHECK(written == 8);
 }
 
 TEST_CASE("results of an earlier run are kept and stale ones refused") {
