@@ -1,11 +1,14 @@
 // ---------------------------------------------------------------------------
 // test_characterise.cpp: measures, parsers and the RC hand comparison
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <regex>
+#include <set>
 #include <sstream>
 
 #include <sys/wait.h>
@@ -57,6 +60,36 @@ std::string scratch(const std::string& name) {
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder.string();
+}
+
+std::string pdk_root() {
+    const char* root = std::getenv("PDK_ROOT");
+    return root ? root : "";
+}
+
+// Bodies of every group that opens with HEAD, to its matching brace
+std::vector<std::string> groups(const std::string& text, const std::string& head) {
+    std::vector<std::string> found;
+    for (auto at = text.find(head + " {"); at != std::string::npos; at = text.find(head + " {", at + 1)) {
+        std::size_t open = at + head.size() + 2, end = open;
+        for (int depth = 1; depth > 0 && end < text.size(); ++end) depth += text[end] == '{' ? 1 : text[end] == '}' ? -1 : 0;
+        found.push_back(text.substr(open, end - open));
+    }
+    return found;
+}
+
+std::size_t occurrences(const std::string& text, const std::string& piece) {
+    std::size_t count = 0;
+    for (auto at = text.find(piece); at != std::string::npos; at = text.find(piece, at + 1)) ++count;
+    return count;
+}
+
+// Values of every "key : value;" attribute in TEXT
+std::vector<std::string> attributes(const std::string& text, const std::string& key) {
+    std::vector<std::string> found;
+    std::regex pattern("\\b" + key + " : ([^;\\n]*);");
+    for (std::sregex_iterator at(text.begin(), text.end(), pattern), end; at != end; ++at) found.push_back((*at)[1].str());
+    return found;
 }
 
 // A straight ramp of T from 0 to 1 into a first-order RC of tau, at time t after the ramp starts
@@ -334,6 +367,68 @@ TEST_CASE("a missing ngspice fails") {
 }
 
 // ---------------------------------------------------------------------------
+// Levels an output holds
+// ---------------------------------------------------------------------------
+TEST_CASE("an output past its level in a leakage state fails") {
+    REQUIRE(!pdk_root().empty());
+    auto paths = case_paths(scratch("levels"));
+    auto setup = read_setup(paths.config, paths.root);
+    auto cell  = load_cell(paths, setup, "efs_rc_test");
+    auto rig   = make_rig(cell, setup.typical(), setup, paths, pdk_root());
+
+    // each output 0.1 mV inside its level
+    auto held = measure_leakage(rig, cell, slurp(kCases + "levels/held.txt"));
+    REQUIRE(held.size() == 2);
+    CHECK(held[0].inputs == std::map<std::string, int>{{"A", 0}, {"AN", 1}});
+    CHECK(held[1].inputs == std::map<std::string, int>{{"A", 1}, {"AN", 0}});
+    CHECK(held[0].watts == 1.44e-5);
+    CHECK(held[1].watts == 1.46e-5);
+
+    // one output 0.1 mV past its level, the other inside
+    const std::vector<std::pair<std::string, std::string>> past = {
+        {"s0_z_high.txt", "efs_rc_test Z does not hold its level with A=0: 0.9001 V"},
+        {"s0_zn_low.txt", "efs_rc_test ZN does not hold its level with A=0: 1.0999 V"},
+        {"s1_z_low.txt", "efs_rc_test Z does not hold its level with A=1: 1.0999 V"},
+        {"s1_zn_high.txt", "efs_rc_test ZN does not hold its level with A=1: 0.9001 V"}};
+    for (const auto& [file, message] : past) {
+        INFO(file);
+        CHECK_THROWS_WITH(measure_leakage(rig, cell, slurp(kCases + "levels/" + file)), ContainsSubstring(message));
+    }
+    CHECK_THROWS_WITH(measure_leakage(rig, cell, slurp(kCases + "levels/s1_zn_missing.txt")), ContainsSubstring("s1_zn"));
+}
+
+TEST_CASE("a quiet output that moves as far as an edge fails") {
+    REQUIRE(!pdk_root().empty());
+    auto paths = case_paths(scratch("quiet"));
+    auto setup = read_setup(paths.config, paths.root);
+    auto cell  = load_cell(paths, setup, "efs_rc_and2");
+    auto rig   = make_rig(cell, setup.typical(), setup, paths, pdk_root());
+    Thresholds thresholds;
+
+    // A switches with B low, so neither output may move 100 mV, a quarter of the input swing
+    Grid grid{{60e-12}, {2e-15}};
+    auto plans = plan_sweeps(cell, grid);
+    auto plan  = std::find_if(plans.begin(), plans.end(), [](const SweepPlan& one) { return one.pin == "A" && one.side.at("B") == 0; });
+    REQUIRE(plan != plans.end());
+    REQUIRE(!plan->switching);
+    REQUIRE(plan->points.size() == 1);
+    auto columns = sweep_deck(rig, *plan, thresholds, "quiet", 0).columns;
+    double end   = point_times(60e-12, 2e-15, thresholds).end;
+    auto wave    = [&](const std::string& file) { return read_waves(kCases + "quiet/" + file, columns, end); };
+
+    // 99.9 mV passes, 100.1 mV fails, on Z rising or on ZN falling
+    auto still = measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("still_fall.txt")});
+    CHECK(still.outputs.empty());
+    CHECK(still.quiet_energy[0].size() == 1);
+    CHECK(still.quiet_energy[1].size() == 1);
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("z_rise.txt"), wave("still_fall.txt")}),
+                      ContainsSubstring("efs_rc_and2 Z with B=0, A rising") && ContainsSubstring("a quiet output moves 100.1 mV"));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("zn_fall.txt")}),
+                      ContainsSubstring("efs_rc_and2 ZN with B=0, A falling") && ContainsSubstring("a quiet output moves 100.1 mV"));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt")}), ContainsSubstring("1 waveforms for 1 points"));
+}
+
+// ---------------------------------------------------------------------------
 // Hand comparison: an RC cell through the whole flow
 // ---------------------------------------------------------------------------
 TEST_CASE("an RC cell characterises to its closed forms") {
@@ -425,6 +520,40 @@ TEST_CASE("an RC cell characterises to its closed forms") {
     CHECK_THAT(and2_cell, ContainsSubstring("when : \"A & !AN & B & !BN\";"));
     CHECK_THAT(and2_cell, ContainsSubstring("timing_sense : positive_unate;"));
     CHECK_THAT(and2_cell, !ContainsSubstring("non_unate"));
+
+    // supply pins by use, and static power in nW: RL alone, or the dividers and IREF of the bias cell
+    const std::map<std::string, std::pair<double, std::set<std::string>>> static_power = {
+        {"efs_rc_and2", {14400, {"!A & AN & !B & BN", "!A & AN & B & !BN", "A & !AN & !B & BN", "A & !AN & B & !BN"}}},
+        {"efs_rc_bias", {7200 + 9600 + 4000, {}}},
+        {"efs_rc_test", {14400, {"!A & AN", "A & !AN"}}}};
+    for (const auto& [name, expected] : static_power) {
+        INFO(name);
+        auto cells = groups(lib, fmt::format("cell ({})", name));
+        REQUIRE(cells.size() == 1);
+        const auto& cell = cells.front();
+        auto power_pins  = groups(cell, "pg_pin (VDD)");
+        auto ground_pins = groups(cell, "pg_pin (VSS)");
+        REQUIRE(power_pins.size() == 1);
+        REQUIRE(ground_pins.size() == 1);
+        CHECK(occurrences(cell, "pg_pin (") == 2);
+        CHECK(attributes(power_pins[0], "pg_type") == std::vector<std::string>{"primary_power"});
+        CHECK(attributes(ground_pins[0], "pg_type") == std::vector<std::string>{"primary_ground"});
+
+        auto cell_power = attributes(cell, "cell_leakage_power");
+        REQUIRE(cell_power.size() == 1);
+        CHECK_THAT(std::stod(cell_power[0]), WithinRel(expected.first, 0.001));
+        std::set<std::string> whens;
+        for (const auto& state : groups(cell, "leakage_power ()")) {
+            auto when  = attributes(state, "when");
+            auto value = attributes(state, "value");
+            REQUIRE(when.size() == 1);
+            REQUIRE(value.size() == 1);
+            whens.insert(when[0].substr(1, when[0].size() - 2));
+            CHECK_THAT(std::stod(value[0]), WithinRel(expected.first, 0.001));
+        }
+        CHECK(whens == expected.second);
+    }
+
     std::string verilog = slurp(out + "/verilog/efs_rc_test.v");
     CHECK(verilog.rfind("// Generated by efsteer characterise from", 0) == 0);
     CHECK_THAT(verilog, ContainsSubstring("assign Z  = legal ? A : 1'bx;"));
@@ -448,7 +577,60 @@ TEST_CASE("an output that moves against its function fails") {
     options.paths.cells = "tests/cases/characterise/swapped";
     options.points      = 2;
     options.jobs        = 2;
-    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("where its function"));
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("efs_rc_test Z with -, A rising") &&
+                                                 ContainsSubstring("rises where its function says it falls"));
+}
+
+TEST_CASE("worker folders keep their decks, logs and .spiceinit and no wave file") {
+    std::string out = scratch("folders");
+    Options options;
+    options.paths  = case_paths(out);
+    options.points = 2;
+    options.jobs   = 2;
+    characterise(options);
+
+    std::set<std::string> expected;
+    for (const auto& [cell, sweeps] : {std::pair{"efs_rc_and2", 4}, std::pair{"efs_rc_bias", 0}, std::pair{"efs_rc_test", 1}}) {
+        for (int k = 0; k < sweeps; ++k) expected.insert(fmt::format("{}.tt_1p20V_25C.sweep{}", cell, k));
+        expected.insert(fmt::format("{}.tt_1p20V_25C.static", cell));
+        expected.insert(fmt::format("{}.tt_1p20V_25C.small", cell));
+    }
+
+    std::set<std::string> decks, logs;
+    std::vector<std::string> waves, others;
+    std::size_t folders = 0;
+    for (const auto& folder : fs::directory_iterator(out + "/runs")) {
+        if (folder.path().filename() == "results") continue;
+        ++folders;
+        CHECK(fs::is_regular_file(folder.path() / ".spiceinit"));
+        for (const auto& file : fs::directory_iterator(folder.path())) {
+            std::string name = file.path().filename().string(), extension = file.path().extension().string();
+            if (name == ".spiceinit") continue;
+            if (extension == ".sp") {
+                decks.insert(file.path().stem().string());
+            } else if (extension == ".log") {
+                logs.insert(file.path().stem().string());
+            } else if (extension == ".txt") {
+                waves.push_back(name);
+            } else {
+                others.push_back(name);
+            }
+        }
+    }
+    CHECK(folders >= 1);
+    CHECK(folders <= 2);
+    CHECK(decks == expected);
+    CHECK(logs == expected);
+    CHECK(waves.empty());
+    CHECK(others.empty());
+
+    // the sweep decks write their wave files into these folders
+    std::size_t written = 0;
+    for (const auto& folder : fs::directory_iterator(out + "/runs")) {
+        auto deck = folder.path() / "efs_rc_test.tt_1p20V_25C.sweep0.sp";
+        if (fs::exists(deck)) written += occurrences(slurp(deck.string()), "wrdata efs_rc_test.tt_1p20V_25C.sweep0.");
+    }
+    CHECK(written == 8);
 }
 
 TEST_CASE("results of an earlier run are kept and stale ones refused") {
@@ -467,4 +649,80 @@ TEST_CASE("results of an earlier run are kept and stale ones refused") {
     auto kept = from_json(slurp(path), path);
     CHECK(from_json(to_json(kept), "again").sweeps[0].outputs.at("Z").delay == kept.sweeps[0].outputs.at("Z").delay);
     CHECK_THROWS_AS(from_json(slurp(path).substr(0, 200), "cut"), Error);
+}
+
+// ---------------------------------------------------------------------------
+// Fixture on a supply of its own
+// ---------------------------------------------------------------------------
+TEST_CASE("a fixture on a supply of its own takes the corner's vdd and stays out of the cell's energy") {
+    REQUIRE(!pdk_root().empty());
+    auto paths   = case_paths(scratch("fixture-rig"));
+    paths.config = "tests/cases/characterise/own_supply/own.toml";
+    paths.cells  = "tests/cases/characterise/own_supply/cells";
+    auto setup   = read_setup(paths.config, paths.root);
+
+    // the bias cell borrows the fixture without its own instance
+    auto bias = load_cell(paths, setup, "efs_rc_bias");
+    CHECK(bias.fixture_lines == std::vector<std::string>{"vddb VDDB 0 {vdd}", "iref VDDB IREF 20u"});
+    CHECK(bias.fixture_cells.empty());
+    auto coupled = load_cell(paths, setup, "efs_rc_coupled");
+    CHECK(coupled.fixture_cells == std::vector<std::string>{"efs_rc_bias"});
+    CHECK(coupled.fixture_lines.size() == 3);
+    auto rig = make_rig(coupled, setup.typical(), setup, paths, pdk_root());
+    CHECK(std::count(rig.lines.begin(), rig.lines.end(), ".param vdd = 1.2") == 1);
+    CHECK(rig.supplies == std::vector<std::string>{"vs_vdd", "vs_vss"});
+
+    std::map<std::string, std::map<std::string, CellResult>> runs;
+    for (const std::string supply : {"own", "shared"}) {
+        Options options;
+        options.paths        = case_paths(scratch("fixture-" + supply));
+        options.paths.config = fmt::format("tests/cases/characterise/own_supply/{}.toml", supply);
+        options.paths.cells  = "tests/cases/characterise/own_supply/cells";
+        options.points       = 2;
+        options.jobs         = 2;
+        for (const auto& result : characterise(options)) runs[supply][result.cell] = result;
+    }
+
+    const double vdd = 1.2, swing = 0.4, coupling = 3e-15;
+    for (const auto& [supply, results] : runs) {
+        INFO(supply);
+        REQUIRE(results.size() == 2);
+        const auto& cell = results.at("efs_rc_coupled");
+        REQUIRE(cell.sweeps.size() == 1);
+
+        // CK gives a third of its charge back through RP1 of the bias cell; only vs_vdd counts it
+        for (std::size_t k = 0; k < 4; ++k) {
+            double load = cell.grid.loads[k % 2];
+            for (int edge : {0, 1}) {
+                double drawn = supply == "shared" ? (edge ? -1 : 1) * coupling * swing * vdd / 3 : 0;
+                for (const char* output : {"Z", "ZN"}) {
+                    INFO(output << " edge " << edge << " load " << load);
+                    CHECK_THAT(cell.sweeps[0].outputs.at(output).energy[edge][k], WithinAbs(drawn / 2 - 0.5 * load * vdd * vdd, 0.01e-15));
+                }
+            }
+        }
+
+        // VBN at vdd/3 from RN1 on the fixture's supply, into RB
+        REQUIRE(cell.leakage.size() == 2);
+        for (const auto& state : cell.leakage) CHECK_THAT(state.watts, WithinRel(vdd * vdd / 100e3 + (vdd / 3) * (vdd / 3) / 100e3, 0.001));
+        const auto& bias_result = results.at("efs_rc_bias");
+        REQUIRE(bias_result.leakage.size() == 1);
+        CHECK_THAT(bias_result.leakage[0].watts, WithinRel(vdd * vdd / 200e3 + vdd * vdd / 150e3 + 20e-6 * 20e-6 * 10e3, 0.001));
+        CHECK_THAT(bias_result.capacitance.at("IREF"), WithinRel(30e-15, 0.001));
+    }
+}
+
+TEST_CASE("a fixture naming a parameter that the rig does not set fails") {
+    std::string out = scratch("fixture-unknown");
+    Options options;
+    options.paths        = case_paths(out);
+    options.paths.config = "tests/cases/characterise/own_supply/unknown.toml";
+    options.paths.cells  = "tests/cases/characterise/own_supply/cells";
+    options.cells        = {"efs_rc_bias"};
+    options.points       = 2;
+    options.jobs         = 1;
+    CHECK_THROWS_WITH(characterise(options), ContainsSubstring("efs_rc_bias.tt_1p20V_25C.static: ngspice ended with exit status 1"));
+
+    // the message quotes the end of the log, and the cause stands further up
+    CHECK_THAT(slurp(out + "/runs/0/efs_rc_bias.tt_1p20V_25C.static.log"), ContainsSubstring("Undefined parameter [vddb]"));
 }
