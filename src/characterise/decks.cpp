@@ -279,7 +279,11 @@ Sweep measure_sweep(const Rig& rig, const CellModel& cell, const SweepPlan& plan
                 bool before = function.evaluate(edge ? low : high);
                 bool after  = function.evaluate(edge ? high : low);
                 if (before == after) {
-                    double moved = std::abs(wave.at(fmt::format("v({})", node_of(output)), to) - wave.at(fmt::format("v({})", node_of(output)), from));
+                    // the largest excursion in the window, so that a glitch that returns counts too
+                    double start = wave.at(fmt::format("v({})", node_of(output)), from);
+                    double moved = std::abs(wave.at(fmt::format("v({})", node_of(output)), to) - start);
+                    for (std::size_t i = 0; i < volts.size(); ++i)
+                        if (wave.time()[i] >= from && wave.time()[i] <= to) moved = std::max(moved, std::abs(volts[i] - start));
                     if (moved >= least)
                         throw Error(fmt::format("{}: a quiet output moves {:.4g} mV, no less than the {:.4g} mV of an edge", what,
                                                 moved * 1e3, least * 1e3));

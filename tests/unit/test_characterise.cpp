@@ -426,6 +426,13 @@ TEST_CASE("a quiet output that moves as far as an edge fails") {
     CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("zn_fall.txt")}),
                       ContainsSubstring("efs_rc_and2 ZN with B=0, A falling") && ContainsSubstring("a quiet output moves 100.1 mV"));
     CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt")}), ContainsSubstring("1 waveforms for 1 points"));
+
+    // a glitch that returns by the end of the window counts by its peak
+    CHECK_NOTHROW(measure_sweep(rig, cell, *plan, thresholds, {wave("still_glitch_rise.txt"), wave("still_fall.txt")}));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("z_glitch_rise.txt"), wave("still_fall.txt")}),
+                      ContainsSubstring("efs_rc_and2 Z with B=0, A rising") && ContainsSubstring("a quiet output moves 100.1 mV"));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("zn_glitch_fall.txt")}),
+                      ContainsSubstring("efs_rc_and2 ZN with B=0, A falling") && ContainsSubstring("a quiet output moves 100.1 mV"));
 }
 
 // ---------------------------------------------------------------------------
@@ -552,6 +559,18 @@ TEST_CASE("an RC cell characterises to its closed forms") {
             CHECK_THAT(std::stod(value[0]), WithinRel(expected.first, 0.001));
         }
         CHECK(whens == expected.second);
+    }
+
+    // the cell's static power is the mean of its states, whichever state draws more
+    auto setup = read_setup(options.paths.config, options.paths.root);
+    LibraryCell unequal{load_cell(options.paths, setup, "efs_rc_test"), rc, 1.0};
+    REQUIRE(unequal.result.leakage.size() == 2);
+    for (const auto& [first, second] : {std::pair{1e-6, 3e-6}, std::pair{3e-6, 1e-6}}) {
+        unequal.result.leakage[0].watts = first;
+        unequal.result.leakage[1].watts = second;
+        auto cells = groups(write_liberty(setup.typical(), thresholds, {unequal}), "cell (efs_rc_test)");
+        REQUIRE(cells.size() == 1);
+        CHECK(attributes(cells.front(), "cell_leakage_power") == std::vector<std::string>{"2000"});
     }
 
     std::string verilog = slurp(out + "/verilog/efs_rc_test.v");
