@@ -16,19 +16,20 @@ The cells of this release are listed below.
 
 ## Status
 
-Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty and
-rebuilt at tt_1p20V_25C and ss_1p08V_125C, and every efs_bias row of the
-specification. efs_buf_1 misses the 30-sample swing mismatch row, and its
-Liberty leakage differs from signoff's rig by the bias fixture's current.
-`signoff/pending` lists these and every cell, block and study of the brief
+Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs
+and rebuilt at tt_1p20V_25C and ss_1p08V_125C, and every efs_bias row of the
+specification. efs_buf_1 misses the 30-sample swing mismatch row and the
+200 ps bound on its FO4 delay, both of which wait for the sizing step.
+`signoff/pending` lists these and every cell, block and study of the library
 not yet built, each with its reason. The pages under `doc/` give the
-template, the generator, the characterisation, the cells' figures, two
-studies and the design review table.
+template, the generator, the characterisation, the cells' figures, the
+tunables, two studies and the design review table.
 
 ## Commands
 
 Build the tool and the library (tool, CDL, GDS, LEF, extraction, Liberty and
-Verilog, all under `build/`):
+Verilog, all under `build/`). On a Debian machine the first step installs the
+missing packages of the build with `apt-get` (as root, or through `sudo`):
 
     make
 
@@ -39,7 +40,8 @@ was just built):
 
 `make update-views` copies the rebuilt CDL, LEF, Liberty and Verilog over the
 committed views after a change of source. `.ci/run` installs the Debian
-packages, runs `make test` and prints `signoff/pending`.
+packages with the same script (`scripts/packages.sh`), runs `make test` and
+prints `signoff/pending`.
 
 ## Requirements
 
