@@ -1,0 +1,154 @@
+// ---------------------------------------------------------------------------
+// test_device_drc.cpp: devices at their size limits through the kit's DRC
+// ---------------------------------------------------------------------------
+#include <sys/wait.h>
+
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include <catch2/catch_test_macros.hpp>
+#include <fmt/format.h>
+
+#include "device/mos.hpp"
+#include "views/gds.hpp"
+
+using namespace efsteer;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+Rules kit_rules() {
+    const char* root = std::getenv("PDK_ROOT");
+    return Rules::load(root ? root : "", "ihp-sg13g2");
+}
+
+std::string run(const std::string& command) {
+    std::string output;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    REQUIRE(pipe);
+    std::array<char, 4096> buffer{};
+    while (std::fgets(buffer.data(), static_cast<int>(buffer.size()), pipe)) output += buffer.data();
+    int status = pclose(pipe);
+    INFO(output.substr(output.size() > 3000 ? output.size() - 3000 : 0));
+    REQUIRE(WIFEXITED(status));
+    return output;
+}
+
+// One device in a frame of its own, moved to Y in the sweep.
+struct Case {
+    std::string what;
+    Unit unit;
+};
+
+void add_framed(const Unit& unit, Coord y, const Rules& rules, const Template& frame, CellLayout& sweep) {
+    Coord margin = unit.resistor ? 2 * frame.site : 2 * frame.site + frame.pmos_margin;
+    Coord width  = snap_up(unit.width + 2 * margin, frame.site);
+    CellLayout cell;
+    draw_frame(width, rules, frame, cell);
+    draw_unit(unit, margin, rules, frame, cell);
+    for (const auto& shape : cell.shapes) sweep.add(shape.layer, shape.box.moved(0, y), shape.net);
+    sweep.width = std::max(sweep.width, width);
+}
+
+// Rule names of every marker in the report files of a run folder, with the marker text.
+std::multimap<std::string, std::string> markers(const fs::path& folder) {
+    std::multimap<std::string, std::string> found;
+    int reports = 0;
+    for (const auto& entry : fs::directory_iterator(folder)) {
+        if (entry.path().extension() != ".lyrdb") continue;
+        ++reports;
+        std::ifstream in(entry.path());
+        std::stringstream text;
+        text << in.rdbuf();
+        std::string body = text.str();
+        std::regex item(R"(<item>[\s\S]*?<category>'?([^<']+)'?</category>[\s\S]*?<values>([\s\S]*?)</values>[\s\S]*?</item>)");
+        for (std::sregex_iterator it(body.begin(), body.end(), item), end; it != end; ++it) found.emplace((*it)[1], (*it)[2]);
+    }
+    REQUIRE(reports > 0);
+    return found;
+}
+
+}  // namespace
+
+TEST_CASE("devices at their least and greatest sizes are clean in the kit's DRC") {
+    const char* root = std::getenv("PDK_ROOT");
+    REQUIRE(root);
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+
+    // MOS devices: least finger at the least length, greatest finger at a long gate, many fingers
+    std::vector<Case> cases;
+    Coord least_length = rules.nm("Gat.a"), long_length = 10000;
+    for (const char* row : {"tail", "lower", "upper", "load"}) {
+        bool pmos       = std::string(row) == "load";
+        Coord least     = least_finger(rules, frame, row);
+        Coord greatest  = frame.row(row).height() / kSizeStep * kSizeStep;
+        std::string net = pmos ? "VDD" : "VSS";
+        cases.push_back({fmt::format("{} least", row), mos_units("XL", row, pmos, least_length, least, 1, 1, "g", "s", "d", rules, frame).front()});
+        cases.push_back({fmt::format("{} greatest", row), mos_units("XG", row, pmos, long_length, 2 * greatest, 2, 1, "g", "s", "d", rules, frame).front()});
+        cases.push_back({fmt::format("{} many fingers", row), mos_units("XF", row, pmos, least_length, 9 * least, 9, 1, "g", net, "d", rules, frame).front()});
+    }
+
+    // rhigh: least width and length, the greatest length that fits, and a bridged series of three
+    Coord width = rules.nm("Rhi.a"), greatest_length = 0;
+    for (Coord length = 10000; length > 0 && !greatest_length; length -= kSizeStep) {
+        try {
+            rhigh_array("r", width, length, {"XR"}, {{"a", "b"}}, rules, frame);
+            greatest_length = length;
+        } catch (const std::runtime_error&) {
+        }
+    }
+    REQUIRE(greatest_length > 0);
+    cases.push_back({"rhigh least", rhigh_array("r1", width, rules.nm("Rhi.f"), {"XR1"}, {{"a", "b"}}, rules, frame)});
+    cases.push_back({"rhigh greatest", rhigh_array("r2", 2 * width, greatest_length, {"XR2"}, {{"a", "b"}}, rules, frame)});
+    cases.push_back({"rhigh series", rhigh_array("r3", width, 2000, {"XR3", "XR4", "XR5"}, {{"a", "n1"}, {"n1", "n2"}, {"n2", "b"}}, rules, frame)});
+
+    CellLayout sweep;
+    sweep.name   = "efs_device_sweep";
+    Coord pitch  = frame.height + 10 * frame.site;
+    Coord y      = 0;
+    for (const auto& one : cases) {
+        INFO(one.what);
+        add_framed(one.unit, y, rules, frame, sweep);
+        y += pitch;
+    }
+
+    // a control that must fail Act.b, so that a run that reports nothing cannot pass
+    Coord gap = rules.nm("Act.b") - 2 * rules.grid();
+    Rect control{0, y, 1000, y + 1000};
+    sweep.add("Activ.drawing", control);
+    sweep.add("Activ.drawing", {control.x1 + gap, y, control.x1 + gap + 1000, y + 1000});
+    sweep.height = y + 1000;
+
+    fs::path folder = fs::temp_directory_path() / fmt::format("efsteer-device-drc-{}", getpid());
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path gds = folder / "sweep.gds";
+    write_gds(sweep, rules, gds.string());
+
+    std::string python = std::getenv("PYTHON_EXE") ? std::getenv("PYTHON_EXE") : "python3";
+    std::string deck   = std::string(root) + "/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py";
+    std::string output = run(fmt::format("cd '{}' && '{}' '{}' --path=sweep.gds --topcell=efs_device_sweep --run_dir=out --no_density",
+                                         folder.string(), python, deck));
+    auto found = markers(folder / "out");
+
+    // only the control's Act.b, and only at the control
+    std::set<std::string> rules_hit;
+    for (const auto& [rule, where] : found) rules_hit.insert(rule);
+    INFO(output.substr(output.size() > 4000 ? output.size() - 4000 : 0));
+    CHECK(rules_hit == std::set<std::string>{"Act.b"});
+    for (const auto& [rule, where] : found) {
+        std::smatch first;
+        std::regex pair(R"(\((-?[0-9.]+),(-?[0-9.]+);)");
+        REQUIRE(std::regex_search(where, first, pair));
+        CHECK(to_nm(std::stod(first[2])) >= control.y0);
+    }
+    if (rules_hit == std::set<std::string>{"Act.b"}) fs::remove_all(folder);
+}
