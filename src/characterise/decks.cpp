@@ -279,14 +279,23 @@ Sweep measure_sweep(const Rig& rig, const CellModel& cell, const SweepPlan& plan
                 bool before = function.evaluate(edge ? low : high);
                 bool after  = function.evaluate(edge ? high : low);
                 if (before == after) {
-                    // the largest excursion in the window, so that a glitch that returns counts too
-                    double start = wave.at(fmt::format("v({})", node_of(output)), from);
-                    double moved = std::abs(wave.at(fmt::format("v({})", node_of(output)), to) - start);
-                    for (std::size_t i = 0; i < volts.size(); ++i)
-                        if (wave.time()[i] >= from && wave.time()[i] <= to) moved = std::max(moved, std::abs(volts[i] - start));
+                    double moved = std::abs(wave.at(fmt::format("v({})", node_of(output)), to) - wave.at(fmt::format("v({})", node_of(output)), from));
                     if (moved >= least)
                         throw Error(fmt::format("{}: a quiet output moves {:.4g} mV, no less than the {:.4g} mV of an edge", what,
                                                 moved * 1e3, least * 1e3));
+
+                    // Coupling through the pair's gate-drain capacitance lifts a quiet output by a third of the
+                    // swing or more on a fast edge, so a glitch counts only where the pair swaps its levels.
+                    const auto& complement = cell.spec.pin(output)->complement;
+                    if (!complement.empty() && cell.functions.count(complement)) {
+                        const auto& other = wave.column(fmt::format("v({})", node_of(complement)));
+                        for (std::size_t i = 0; i < volts.size(); ++i) {
+                            double apart = before ? volts[i] - other[i] : other[i] - volts[i];
+                            if (wave.time()[i] >= from && wave.time()[i] <= to && apart <= 0)
+                                throw Error(fmt::format("{}: the quiet pair {} and {} swaps its levels {:.4g} ps into the window",
+                                                        what, output, complement, (wave.time()[i] - from) * 1e12));
+                        }
+                    }
                     continue;
                 }
                 auto measured = measure_edge(wave.time(), volts, cross, from, to, least, thresholds, what);

@@ -427,12 +427,12 @@ TEST_CASE("a quiet output that moves as far as an edge fails") {
                       ContainsSubstring("efs_rc_and2 ZN with B=0, A falling") && ContainsSubstring("a quiet output moves 100.1 mV"));
     CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt")}), ContainsSubstring("1 waveforms for 1 points"));
 
-    // a glitch that returns by the end of the window counts by its peak
-    CHECK_NOTHROW(measure_sweep(rig, cell, *plan, thresholds, {wave("still_glitch_rise.txt"), wave("still_fall.txt")}));
-    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("z_glitch_rise.txt"), wave("still_fall.txt")}),
-                      ContainsSubstring("efs_rc_and2 Z with B=0, A rising") && ContainsSubstring("a quiet output moves 100.1 mV"));
-    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("zn_glitch_fall.txt")}),
-                      ContainsSubstring("efs_rc_and2 ZN with B=0, A falling") && ContainsSubstring("a quiet output moves 100.1 mV"));
+    // a glitch that returns by the end of the window fails only where the pair swaps its levels
+    CHECK_NOTHROW(measure_sweep(rig, cell, *plan, thresholds, {wave("z_close_rise.txt"), wave("zn_close_fall.txt")}));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("z_cross_rise.txt"), wave("still_fall.txt")}),
+                      ContainsSubstring("with B=0, A rising") && ContainsSubstring("the quiet pair Z and ZN swaps its levels"));
+    CHECK_THROWS_WITH(measure_sweep(rig, cell, *plan, thresholds, {wave("still_rise.txt"), wave("zn_cross_fall.txt")}),
+                      ContainsSubstring("with B=0, A falling") && ContainsSubstring("the quiet pair Z and ZN swaps its levels"));
 }
 
 // ---------------------------------------------------------------------------
