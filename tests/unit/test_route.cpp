@@ -92,6 +92,15 @@ TEST_CASE("the trunk tracks are those clear of the rail bands and the bias track
     CHECK(frame.trunk_tracks() == expected);
     CHECK(expected.front() == 3);
     CHECK(expected.back() == 13);
+
+    // with a narrower Mn.b the rail bands shrink, and track 15 joins the list beyond the VRFP track
+    Rules narrow = kit_rules();
+    narrow.set_um("Mn.b", 0.15);
+    Template loose = Template::derive(narrow);
+    auto tracks    = loose.trunk_tracks();
+    CHECK(std::find(tracks.begin(), tracks.end(), loose.vrfp_track) == tracks.end());
+    CHECK(std::find(tracks.begin(), tracks.end(), loose.vrfp_track + 1) != tracks.end());
+    CHECK(std::find(tracks.begin(), tracks.end(), loose.vbn_track) == tracks.end());
 }
 
 TEST_CASE("two trunks on one track keep Mn.b, and one grid step closer is unsat") {
