@@ -16,7 +16,7 @@ The cell contains five parts.
 * Mirror. IREF flows through two rhigh segments in parallel (XRF1, XRF2) into
   the diode-connected device XNM, which has the size of a cell tail. Its gate
   is VBN. The segments only separate the IREF pin from VBN, and they lift the
-  IREF pin 0.14 to 0.20 V above VBN.
+  IREF pin 0.14 to 0.25 V above VBN (section 4).
 * Replica. XNS, XN0, XN1 and XP1 copy one half of a two-level cell at full
   steering: a tail on VBN, a lower and an upper pair device with their gates at
   VDD, and one load on VRFP. The replica output is the net ``rep``.
@@ -60,7 +60,7 @@ The ports are listed below in the order of the subcircuit.
    * - IREF
      - input
      - Reference current, 50 uA sunk from the pin. The pin sits between 0.52
-       and 0.70 V (section 4).
+       and 0.75 V (section 4).
    * - VBN
      - output, bias
      - Tail gate voltage for every cell.
@@ -228,8 +228,12 @@ less, so the unity-gain frequency of the loop falls and the phase margin rises
 
 The bench ``benches/bias_dc.sp`` feeds IREF with an ideal 50 uA source from VDD
 and reads the cell supply through a separate source, so the supply current
-excludes IREF. The figures below are from the schematic and were made for both
-corners by ``signoff sim signoff/efsteer.toml bias_dc --schematic -j 2``.
+excludes IREF. The figures below were made for both corners at commit d301947
+by ``signoff sim signoff/efsteer.toml bias_dc -j 4`` on the extracted netlists
+and by the same command with ``--schematic``, which gave the same figures to
+the digits of the table. The slow corner takes the worst-case resistor and
+capacitor models (``wcs``), which raise the IREF pin and lower the supply
+current against the typical models.
 
 .. list-table::
    :header-rows: 1
@@ -282,29 +286,29 @@ corners by ``signoff sim signoff/efsteer.toml bias_dc --schematic -j 2``.
      - 1.08
      - 0.438
      - 0.198
-     - 82.8
-     - 0.573
+     - 78.0
+     - 0.605
    * - ss
      - -40
      - 1.08
      - 0.501
      - 0.181
-     - 70.3
-     - 0.699
+     - 67.0
+     - 0.746
    * - ss
      - -40
      - 1.32
      - 0.501
      - 0.407
-     - 80.5
-     - 0.699
+     - 76.5
+     - 0.746
    * - ss
      - 125
      - 1.32
      - 0.438
      - 0.427
-     - 93.7
-     - 0.573
+     - 87.8
+     - 0.605
 
 The limits are 0.35 to 0.65 V for VBN, 0.12 to 0.70 V for VRFP and 200 uA for
 the supply current. All are met with the least margin on VRFP at ss, -40 C and
@@ -467,9 +471,18 @@ are simulated, each with its own load. The first starts with VRFP free, so it
 rises with VDD and settles from the upper rail. The second holds VRFP at VSS
 through a switch until 20 ns, so it settles from the lower rail after release.
 The settling time is the last moment at which VRFP is more than 1% away from
-its value at 1 us, counted from the start of the ramp for the first copy and
+its settled value, counted from the start of the ramp for the first copy and
 from the release at 20.1 ns for the second. Both times are printed as
-``settle_ns``. The figures below were made for both corners by
+``settle_ns``. The settled value is the operating point of the same deck,
+whose sources carry their final values as DC values with the hold released.
+The value at 1 us is printed against it as ``end_error_pct``, and the row
+bias_settle_end of ``signoff/efsteer.toml`` holds it within 1 %, so that a
+slow drift cannot pass as settled. Before commit d301947 the settled value was
+the value at 1 us, and the figures of this section and of section 8 were made
+that way. On the extracted netlists, ``signoff sim signoff/efsteer.toml
+bias_tran -j 4`` with the operating point gives a worst settling time of
+174.6 ns (ss, 64 tails, -40 C, 1.08 V), against 174.6 ns before, and every
+end error lies within 0.0003 %. The figures below were made for both corners by
 ``signoff sim signoff/efsteer.toml bias_tran --schematic -j 2``.
 
 .. list-table::
@@ -588,106 +601,162 @@ limits the slope.
 
 The bench ``benches/bias_startup.sp`` starts efs_bias from a dead supply. VDD
 rises linearly from 0 V to its corner value in 100 ns, and IREF rises from 0 to
-50 uA over the same 100 ns. One efs_buf_1 loads VBN and VRFP, and its inputs
-rise with VDD to their high and low levels. Every source starts at zero, so
-the run begins from the operating point with every node at 0 V. The run lasts
-600 ns with time steps of at most 2 ns.
+50 uA over the same 100 ns. One or 64 drive-1 tails (efs_buf_1 with ``m``)
+load VBN and VRFP, and their inputs rise with VDD to their high and low
+levels. The transient starts with every node at 0 V and lasts 600 ns with
+time steps of at most 2 ns.
 
-VBN and VRFP at 600 ns are printed as ``vbn_startup_v`` and
-``vrfp_startup_v``. The settling time of each is the last moment at which it
-is more than 1% away from its value at 600 ns, counted from the start of the
-ramp (``vbn_settle_ns`` and ``vrfp_settle_ns``). The later of the two is
-printed as ``startup_ns``. The rows bias_startup_vbn and bias_startup_vrfp of
-``signoff/efsteer.toml`` hold the settled values to the ranges of the rows
-bias_vbn and bias_vrfp (section 4). The row bias_startup_settle limits
-``startup_ns`` to 400 ns, so that both values have stayed within 1% for the
-last 200 ns of the run before they are read. Each row runs at -40, 25 and
-125 C at both signoff corners with the corner's own supply, which makes six
-runs of the bench.
-
-The figures below were made at commit 7f429af on the schematic by
-``signoff sim signoff/efsteer.toml bias_startup --schematic --at temp=-40,25,125 --at vdd=1.08,1.2,1.32 -j 2``
-and on the extracted netlists by the same command without ``--schematic``,
-with the netlists that ``make all`` extracts from the committed cells. The
-table lists the runs at the supply of each corner. VBN and VRFP agree on both
-netlists to the digits of the table, and they equal the operating points that
-bias_dc gives at the same points to the five digits that signoff prints.
+Each source also carries its final value as its DC value, so the operating
+point of the same deck gives the settled state of the cell. Settling is
+judged against that operating point and not against the end of the run, so
+a slow drift cannot pass as settled. The bench prints the figures below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 8 8 10 10 14 14 14 14
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``vbn_startup_v``, ``vrfp_startup_v``
+     - VBN and VRFP at 600 ns
+   * - ``vbn_end_error_pct``, ``vrfp_end_error_pct``
+     - the same against the operating point
+   * - ``vbn_settle_ns``, ``vrfp_settle_ns``
+     - last time, from the start of the ramp, at which each is more than 1 %
+       from the operating point
+   * - ``startup_ns``
+     - the later of the two, counted from the end of the ramp, and 0 where
+       both settle before the ramp ends
+   * - ``feed_v``, ``upper_v``, ``lower_v``, ``rhigh_body_v``
+     - rhigh voltages at 600 ns (section 7.1)
+
+The rows of ``signoff/efsteer.toml`` hold VBN and VRFP at 600 ns to the ranges
+of bias_vbn and bias_vrfp, both end errors within 1 %, and ``startup_ns`` to
+the 200 ns of bias_settle, which counts from power-up in the same way. Each
+row runs with 1 and 64 tails at -40, 25 and 125 C at both signoff corners,
+with the corner's own supply and resistor models, which makes 12 runs of the
+bench a corner.
+
+The figures below were made on the extracted netlists of the committed cells
+by ``signoff sim signoff/efsteer.toml bias_startup -j 4`` at commit d301947.
+Every end error lies within 0.0003 %, and every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 10 10 14 14 14
 
    * - Corner
      - Temp (C)
-     - VDD (V)
+     - Tails
      - VBN (V)
      - VRFP (V)
-     - VBN settles, schematic (ns)
-     - VBN settles, extracted (ns)
-     - VRFP settles, schematic (ns)
-     - VRFP settles, extracted (ns)
+     - VBN settles (ns)
+     - VRFP settles (ns)
+     - ``startup_ns``
    * - tt
      - -40
-     - 1.20
+     - 1
      - 0.446
      - 0.357
      - 93.9
-     - 93.9
-     - 135.9
      - 138.2
+     - 38.2
    * - tt
      - 25
-     - 1.20
+     - 1
      - 0.422
      - 0.363
      - 95.1
-     - 95.1
-     - 132.5
      - 134.3
+     - 34.3
    * - tt
      - 125
-     - 1.20
+     - 1
      - 0.382
      - 0.387
-     - 96.5
      - 96.4
-     - 129.5
      - 130.1
+     - 30.1
+   * - tt
+     - -40
+     - 64
+     - 0.446
+     - 0.357
+     - 189.9
+     - 197.3
+     - 97.3
+   * - tt
+     - 25
+     - 64
+     - 0.422
+     - 0.363
+     - 184.8
+     - 192.2
+     - 92.2
+   * - tt
+     - 125
+     - 64
+     - 0.382
+     - 0.387
+     - 177.4
+     - 172.6
+     - 77.4
    * - ss
      - -40
-     - 1.08
+     - 1
      - 0.501
      - 0.181
-     - 93.3
      - 93.4
-     - 168.6
      - 172.4
+     - 72.4
    * - ss
      - 25
-     - 1.08
+     - 1
      - 0.478
      - 0.182
      - 94.6
-     - 94.6
-     - 164.0
      - 167.0
+     - 67.0
    * - ss
      - 125
-     - 1.08
+     - 1
      - 0.438
      - 0.198
      - 96.2
-     - 96.2
-     - 160.0
-     - 162.8
+     - 162.7
+     - 62.7
+   * - ss
+     - -40
+     - 64
+     - 0.501
+     - 0.181
+     - 97.4
+     - 252.0
+     - 152.0
+   * - ss
+     - 25
+     - 64
+     - 0.478
+     - 0.182
+     - 228.9
+     - 240.1
+     - 140.1
+   * - ss
+     - 125
+     - 64
+     - 0.438
+     - 0.198
+     - 214.6
+     - 229.2
+     - 129.2
 
-Over all 18 runs of each netlist, at 1.08, 1.20 and 1.32 V, VBN lies between
-0.382 and 0.501 V and VRFP between 0.181 and 0.503 V. The longest settling
-time is 168.6 ns on the schematic and 172.4 ns on the extracted netlist, both
-at ss, -40 C and 1.08 V. VBN is within 1% shortly before the ramp ends, since
-it follows IREF through the diode and the last part of the current ramp moves
-it little. VRFP first rises with VDD through XCP and is then pulled down by the
-OTA after the ramp, as in section 6.
+The longest start-up is 152.0 ns after the ramp, at ss, -40 C and 1.08 V
+with 64 tails. With one tail, VBN is within 1 % shortly before the ramp ends,
+since it follows IREF through the diode. With 64 tails the 64 tail gates slow
+VBN, and it settles up to 129 ns after the ramp (ss, 25 C), except at ss and
+-40 C, where it is within 1 % before the ramp ends. VRFP first rises
+with VDD through XCP and is then pulled down by the OTA after the ramp, as in
+section 6.
 
 The ideal IREF source drives its current whatever VDD is, so the IREF pin and
 VBN lie above VDD early in the ramp, up to about 40 ns at ss and -40 C. A
@@ -726,23 +795,25 @@ every supply, where it names divider segments as well. At ss, -40 C and
 netlists, and no vmax warning is printed. The noopiter run was made on the
 extracted deck of tt, -40 C and 1.32 V.
 
-The start-up bench prints the settled voltage end to end of the feed segments
-(``feed_v``, for XRF1 and XRF2 in parallel) and of the divider segments above
-and below VREF (``upper_v`` for XR1 and XR2, ``lower_v`` for XR3 to XR6). The
-divider taps other than VREF carry no label in the layout, so each group is
-read as a whole and its voltage is shared by its equal segments in series. The
-largest of the three is printed as ``rhigh_max_v``, and the largest at any time
-of the run as ``rhigh_peak_v``. The largest voltage of a segment terminal
-against VSS, the voltage that the model compares with vmax, is printed as
-``rhigh_body_v``. No start-up run printed the warning, on either netlist.
+The start-up bench prints the voltage at 600 ns end to end of the feed
+segments (``feed_v``, for XRF1 and XRF2 in parallel) and of the divider
+segments above and below VREF (``upper_v`` for XR1 and XR2, ``lower_v`` for
+XR3 to XR6). The divider taps other than VREF carry no label in the layout, so
+each group is read as a whole and its voltage is shared by its equal segments
+in series. The largest voltage of a segment terminal against VSS, which is the
+voltage that the model compares with vmax, is printed as ``rhigh_body_v``. No
+start-up run printed the warning, on either netlist.
 
-The table below gives the feed voltage and the largest segment voltage at each
-supply, from the same runs as the first table. Both agree on the schematic and
-on the extracted netlists to the digits of the table. The feed voltage does
-not depend on VDD. Both divider groups carry VDD/6 a segment, which is 0.180,
-0.200 and 0.220 V at the three supplies, at every corner and temperature on
-both netlists. On the schematic, the bench of commit bab83cb printed each of
-XR1 to XR6 on its own with the same command and gave VDD/6 for every segment.
+The table below gives the feed voltage and the largest segment voltage at
+three supplies. It was made at commit 7f429af, with the bench of that commit,
+by ``signoff sim signoff/efsteer.toml bias_startup --at temp=-40,25,125 --at
+vdd=1.08,1.2,1.32 -j 2`` on the schematic (``--schematic``) and on the
+extracted netlists, which agree to the digits of the table. The cells have
+not changed since, and the runs at the signoff supplies of commit d301947
+(section 7) give the same feed voltages. The feed voltage does not depend on
+VDD. Both divider groups carry VDD/6 a segment, which is 0.180, 0.200 and
+0.220 V at the three supplies, at every corner and temperature on both
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -793,12 +864,13 @@ XR1 to XR6 on its own with the same command and gave VDD/6 for every segment.
 
 The largest segment voltage is 0.245 V, on XRF1 and XRF2 at ss and -40 C,
 where the worst-case rhigh sheet resistance and the negative temperature
-coefficient meet. ``rhigh_peak_v`` exceeds ``rhigh_max_v`` by at most 0.4 mV
-in any run. ``rhigh_body_v`` equals VDD in every run, at the VDD end of XR1.
-Since the kit gives no voltage rating for rhigh, no row holds these figures,
-and they are printed for the record. The current density stays well inside
-the kit's rating. XRF1 and XRF2 share IREF, so each carries 25 uA in a width
-of 0.5 um, and the divider carries about 24 uA at 1.20 V.
+coefficient meet. ``rhigh_body_v`` equals VDD in every run, at the VDD end of
+XR1. Since the kit gives no voltage rating for rhigh, no row holds these
+figures, and they are printed for the record. The rating that the kit does
+give is a current density. XRF1 and XRF2 share IREF, so each carries 25 uA in
+a width of 0.5 um (0.05 mA/um), and the divider carries about 24 uA at
+1.20 V. Both lie about twelve times below 0.6 mA/um. That rating is stated
+for 105 C, and the slow corner runs at 125 C, where no rating is given.
 
 8. Extracted netlists
 =====================
