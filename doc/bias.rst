@@ -477,10 +477,10 @@ from the release at 20.1 ns for the second. Both times are printed as
 whose sources carry their final values as DC values with the hold released.
 The value at 1 us is printed against it as ``end_error_pct``, and the row
 bias_settle_end of ``signoff/efsteer.toml`` holds it within 1 %, so that a
-slow drift cannot pass as settled. Before commit d301947 the settled value was
+slow drift cannot pass as settled. Before commit 8942ebb the settled value was
 the value at 1 us, and the figures of this section and of section 8 were made
-that way. On the extracted netlists, ``signoff sim signoff/efsteer.toml
-bias_tran -j 4`` with the operating point gives a worst settling time of
+that way. On the extracted netlists at commit 8942ebb, ``signoff sim
+signoff/efsteer.toml bias_tran -j 4`` with the operating point gives a worst settling time of
 174.6 ns (ss, 64 tails, -40 C, 1.08 V), against 174.6 ns before, and every
 end error lies within 0.0003 %. The figures below were made for both corners by
 ``signoff sim signoff/efsteer.toml bias_tran --schematic -j 2``.
