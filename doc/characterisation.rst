@@ -31,8 +31,8 @@ The inputs of the command are listed below.
      - cell area, from ``SIZE w BY h``
    * - ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice``
      - ``cornerMOSlv.lib`` (section ``mos_tt`` or ``mos_ss``), ``cornerRES.lib``
-       and ``cornerCAP.lib`` (``res_typ``, ``cap_typ``), and the kit's
-       ``.spiceinit``
+       and ``cornerCAP.lib`` (the corner's ``res`` and ``cap``: ``typ`` at
+       tt_1p20V_25C, ``wcs`` at ss_1p08V_125C), and the kit's ``.spiceinit``
 
 The options of the command are listed below.
 
@@ -66,10 +66,22 @@ be ``ihp-sg13g2``.
 Each cell is simulated in a rig that places the cell behind a 0 V source on
 each port. Power and ground ports are held at the corner's vdd and at 0 V.
 Ports that the configuration's ``bias`` sets to ``open`` are driven only by
-the fixture, which is the fixture text of the configuration. For the logic
-cells this is the extracted ``efs_bias`` fed by an ideal IREF of 50 uA. The
-fixture of ``efs_bias`` itself is the same text without the ``efs_bias``
-instance.
+the fixture, which is the fixture text of the configuration. The rig sets
+``.param vdd`` to the corner's supply, so a fixture line may use ``{vdd}``.
+For the logic cells the fixture is the extracted ``efs_bias`` fed by an ideal
+IREF of 50 uA, and both the bias cell and IREF draw from a second source at
+``{vdd}`` (node ``VDDB``), not from the cell's VDD source. The fixture of
+``efs_bias`` itself is the same text without the ``efs_bias`` instance.
+
+The bias cell has its own source in every rig because ``signoff run`` takes
+a cell's leakage and switching energy from all the sources of its rig. One
+efs_bias serves up to 64 tails in a block, so its 160 uW or so belongs to no
+single cell. On the cell's VDD source it was counted in every logic cell's
+leakage and failed the arcs check (222.3 uW against the cell's own 61.5 uW
+at tt, in ``signoff run signoff/efsteer.toml`` on commit a6fffa6). On a source of its own, the cell's source carries the cell's current
+only, and the Liberty figures and signoff's rig measure the same quantity.
+The bias cell's own supply current is a row of its own (``bias_supply``).
+
 Output loads are capacitors to ground, and both outputs of a pair carry the
 table's load.
 
@@ -220,7 +232,9 @@ The figures other than timing are defined as follows.
        port, at the operating point of each legal state, with the state as its
        ``when``; ``cell_leakage_power`` is their mean
 
-The supplies' energy includes the fixture, as the rig of ``signoff run`` does.
+The supplies' energy is that of the cell's own VDD and VSS sources. The
+fixture draws from its own source (section 1), so its current stays out of
+the cell's energy, as in the rig of ``signoff run``.
 An MCML cell draws an almost constant current, so the supplies deliver little
 energy beyond it (0.04 fJ per edge on the stand-in ``efs_buf_1`` at 10 ps and
 2 fF). A power tool adds 0.5 C vdd squared per output edge, so the output's
@@ -228,8 +242,8 @@ internal power is negative, and the sum that the tool forms equals the energy
 that the supplies deliver.
 
 The static power of an MCML cell is its tail current times vdd (61.5 uW for
-the stand-in ``efs_buf_1`` at tt). Only the cell's ports count, and the fixture does
-not.
+``efs_buf_1`` at tt on the extracted netlist). Only the cell's ports count,
+the bias ports included, and the fixture does not.
 
 5. Library form
 ===============
@@ -286,11 +300,10 @@ that hold the others too. A result whose inputs have changed is refused.
 
 The command prints the core-seconds (user and system time of the ngspice
 processes, from ``wait4``) of each cell and corner, and the wall time. The
-figures below were measured with ``efsteer characterise --jobs 2 --points N``
-on a stand-in. The stand-in netlists are the schematics ``cells/*.sp`` written
-out by ``efsteer cdl``, with no parasitics, and the stand-in LEF of
-``efs_bias`` is 20.16 um wide. The figures vary by about 15 % from run to run
-on a shared machine.
+figures below were measured on the extracted netlists of the committed
+layouts at commit 222c76b, with ``build/efsteer characterise --jobs 2
+--points N`` for N of 2, 3 and 5, one run after another on two cores of an
+otherwise busy machine. The figures vary by about 15 % from run to run.
 
 .. list-table::
    :header-rows: 1
@@ -303,67 +316,38 @@ on a shared machine.
      - Wall, 2 workers (s)
    * - 5 by 5
      - tt_1p20V_25C
-     - 0.5
-     - 12.9
-     - 12.3 for both corners
+     - 1.2
+     - 45.5
+     - 46.2 for both corners
    * - 5 by 5
      - ss_1p08V_125C
-     - 0.7
+     - 1.3
+     - 43.5
+     -
+   * - 3 by 3
+     - tt_1p20V_25C
+     - 1.0
+     - 17.5
+     - 18.5 for both corners
+   * - 3 by 3
+     - ss_1p08V_125C
+     - 1.1
+     - 16.9
+     -
+   * - 2 by 2
+     - tt_1p20V_25C
+     - 1.0
      - 8.6
-     -
-   * - 3 by 3
-     - tt_1p20V_25C
-     - 0.7
-     - 6.2
-     - 6.4 for both corners
-   * - 3 by 3
-     - ss_1p08V_125C
-     - 0.7
-     - 4.5
-     -
-   * - 2 by 2
-     - tt_1p20V_25C
-     - 0.6
-     - 3.3
-     - 3.8 for both corners
+     - 13.4 for both corners
    * - 2 by 2
      - ss_1p08V_125C
-     - 0.5
-     - 2.9
+     - 1.1
+     - 8.7
      -
 
-The figures below were measured on the extracted netlists of the committed
-layouts, with ``build/efsteer characterise --jobs 4 --lib-dir build/lib
---verilog-dir build/verilog`` (5 by 5 points). The run took 102.8
-core-seconds and 49.9 s of wall time on 4 workers.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Corner
-     - Decks
-     - Core-seconds
-   * - efs_bias
-     - tt_1p20V_25C
-     - 2
-     - 1.2
-   * - efs_buf_1
-     - tt_1p20V_25C
-     - 3
-     - 51.6
-   * - efs_bias
-     - ss_1p08V_125C
-     - 2
-     - 1.4
-   * - efs_buf_1
-     - ss_1p08V_125C
-     - 3
-     - 48.6
-
-The extracted parasitics raise the cost of ``efs_buf_1`` about fourfold over
-the stand-in. One cell of this kind costs under a core-minute for both
-corners, so CI keeps the 5 by 5 tables on 2 cores.
+The 5 by 5 run took 91.5 core-seconds in all. One cell of this kind costs
+under a core-minute for both corners, so CI keeps the 5 by 5 tables on 2
+cores.
 
 7. Accuracy and hand comparison
 ===============================
@@ -413,9 +397,12 @@ cell came within 0.55 %, the remainder being the width of its switching
 function. A second test (``an output that moves against its function fails``)
 describes the RC cell with its outputs exchanged and must fail.
 
-On the stand-in ``efs_buf_1``, the tables of ``efsteer characterise --points
-3 --corner tt_1p20V_25C --jobs 1`` were compared with those of the same
-command with ``--max-step 1p``. The largest differences are listed below.
+On the extracted ``efs_buf_1`` at commit 222c76b, the tables of
+``build/efsteer characterise --corner tt_1p20V_25C --jobs 1 --points 3`` were
+compared with those of the same command with ``--max-step 1p``, which took
+755 core-seconds against 20. The largest differences over both arcs and both
+outputs are listed below, with the largest share taken over entries of 20 ps
+or more.
 
 .. list-table::
    :header-rows: 1
@@ -425,17 +412,17 @@ command with ``--max-step 1p``. The largest differences are listed below.
      - Largest difference
      - Largest share
    * - ``cell_rise``
-     - 0.6 ps
-     - 0.3 %
+     - 0.5 ps
+     - 1.0 %
    * - ``rise_transition``
-     - 1.9 ps
-     - 0.6 %
-   * - ``cell_fall``
-     - 2.0 ps
-     - 0.4 %
-   * - ``fall_transition``
-     - 5.6 ps of 1.65 ns
+     - 1.5 ps
      - 0.3 %
+   * - ``cell_fall``
+     - 1.9 ps
+     - 0.3 %
+   * - ``fall_transition``
+     - 3.7 ps of 1.70 ns
+     - 0.2 %
 
 The static power of ``efs_buf_1`` is its tail current times the supply, and
 the bench ``buf_dc`` measures that current on its own (``tail_error_pct``). On
@@ -449,8 +436,9 @@ below 50 uA, which is 51.82 uW at 1.08 V; the Liberty figure is 51.82 uW
 ===========
 
 The items below are not done or not met. The libraries and Verilog models in
-``lib`` and ``verilog`` are to be written from the extracted netlists once the
-layouts exist, and nothing here was run on an extracted netlist.
+``lib`` and ``verilog`` are written from the extracted netlists of the
+committed layouts, and the figures of sections 6 and 7 that say so were run on
+them.
 
 .. list-table::
    :header-rows: 1
@@ -465,12 +453,6 @@ layouts exist, and nothing here was run on an extracted netlist.
      - a function that names anything but input pins stops the command, so
        ``efs_latch_1`` and ``efs_dff_1`` have no setup, hold or minimum pulse
        width yet
-   * - static power against ``signoff run``
-     - the arcs check compares the Liberty figure with the power of its whole
-       rig, fixture included, within a factor of 1.35; on the extracted
-       netlists the rig draws 222.6 uW against the cell's 61.5 uW at tt, so
-       the comparison fails and stands in ``signoff/pending`` with a reason
-       that starts with ``tool:``
    * - small-signal capacitance of ``IREF``
      - ``IREF`` feeds a resistor and a large capacitor, so its figure depends
        on the frequency; it is stated at 10 MHz
