@@ -151,55 +151,65 @@ end
 * current that restores the measured off level of Z equals the off current.
 * The sink is read on a 10 nA grid from -1 to 25 uA. A 1 uA sweep finds the
 * level, and the grid is swept only 100 nA either side of it.
+* The 1 uA sweep starts at -2 uA because meas skips the first interval of a
+* sweep. A level outside -1 to 25 uA is read as the nearer end.
 let half = $vddv/2
 set halfv = $&half
 alter vcm dc = $halfv
 alter vid dc = $vddv
-dc iz -1u 25u 1u
+dc iz -2u 25u 1u
 let drop = v(VDDC) - v(Z)
 let last = length(drop) - 1
-if drop[last] > $dz1
-  meas dc icoarse1 when drop=$dz1
-  set coarsev = $&icoarse1
-  let from = -1u + 10n*floor((icoarse1 + 1u)/10n) - 100n
-  let to = from + 210n
-  set fromv = $&from
-  set tov = $&to
-  dc iz $fromv $tov 10n
-  let drop = v(VDDC) - v(Z)
-  let last = length(drop) - 1
-  if (drop[0] < $dz1) & (drop[last] > $dz1)
-    meas dc ioff1 when drop=$dz1
-  else
-    let ioff1 = $coarsev
-  end
+if drop[1] >= $dz1
+  let ioff1 = -1u
 else
-  let ioff1 = 25u
+  if drop[last] > $dz1
+    meas dc icoarse1 when drop=$dz1
+    set coarsev = $&icoarse1
+    let from = -1u + 10n*floor((icoarse1 + 1u)/10n) - 100n
+    let to = from + 210n
+    set fromv = $&from
+    set tov = $&to
+    dc iz $fromv $tov 10n
+    let drop = v(VDDC) - v(Z)
+    let last = length(drop) - 1
+    if (drop[0] < $dz1) & (drop[last] > $dz1)
+      meas dc ioff1 when drop=$dz1
+    else
+      let ioff1 = $coarsev
+    end
+  else
+    let ioff1 = 25u
+  end
 end
 set ioff1v = $&ioff1
 
 * Off-branch current, A low
 alter vid dc = -$vddv
-dc izn -1u 25u 1u
+dc izn -2u 25u 1u
 let drop = v(VDDC) - v(ZN)
 let last = length(drop) - 1
-if drop[last] > $dn0
-  meas dc icoarse0 when drop=$dn0
-  set coarsev = $&icoarse0
-  let from = -1u + 10n*floor((icoarse0 + 1u)/10n) - 100n
-  let to = from + 210n
-  set fromv = $&from
-  set tov = $&to
-  dc izn $fromv $tov 10n
-  let drop = v(VDDC) - v(ZN)
-  let last = length(drop) - 1
-  if (drop[0] < $dn0) & (drop[last] > $dn0)
-    meas dc ioff0 when drop=$dn0
-  else
-    let ioff0 = $coarsev
-  end
+if drop[1] >= $dn0
+  let ioff0 = -1u
 else
-  let ioff0 = 25u
+  if drop[last] > $dn0
+    meas dc icoarse0 when drop=$dn0
+    set coarsev = $&icoarse0
+    let from = -1u + 10n*floor((icoarse0 + 1u)/10n) - 100n
+    let to = from + 210n
+    set fromv = $&from
+    set tov = $&to
+    dc izn $fromv $tov 10n
+    let drop = v(VDDC) - v(ZN)
+    let last = length(drop) - 1
+    if (drop[0] < $dn0) & (drop[last] > $dn0)
+      meas dc ioff0 when drop=$dn0
+    else
+      let ioff0 = $coarsev
+    end
+  else
+    let ioff0 = 25u
+  end
 end
 set ioff0v = $&ioff0
 
