@@ -77,14 +77,26 @@ let vin = v(A) - v(AN)
 let vout = v(Z) - v(ZN)
 meas tran delay_rise trig vin val=0 rise=2 targ vout val=0 rise=2
 meas tran delay_fall trig vin val=0 fall=2 targ vout val=0 fall=2
-meas tran transition trig vout val=$nedgev rise=2 targ vout val=$edgev rise=2
+meas tran transition_rise trig vout val=$nedgev rise=2 targ vout val=$edgev rise=2
+meas tran transition_fall trig vout val=$edgev fall=2 targ vout val=$nedgev fall=2
 let delay_fo4_ps = 1e12*delay_rise
 if delay_fall > delay_rise
   let delay_fo4_ps = 1e12*delay_fall
 end
-let transition_fo4_ps = 1e12*transition
+let transition_fo4_ps = 1e12*transition_rise
+if transition_fall > transition_rise
+  let transition_fo4_ps = 1e12*transition_fall
+end
+let delay_rise_ps = 1e12*delay_rise
+let delay_fall_ps = 1e12*delay_fall
+let transition_rise_ps = 1e12*transition_rise
+let transition_fall_ps = 1e12*transition_fall
 set delayv = $&delay_fo4_ps
 set transv = $&transition_fo4_ps
+set delayrisev = $&delay_rise_ps
+set delayfallv = $&delay_fall_ps
+set transrisev = $&transition_rise_ps
+set transfallv = $&transition_fall_ps
 
 * Toggle rate, bisection on a log scale over a fixed count
 * The rate is the frequency of a sine at the full two-level swing. It passes
@@ -125,6 +137,10 @@ end
 echo delay_fo4_ps = $delayv
 echo transition_fo4_ps = $transv
 echo toggle_ghz = $&toggle_ghz
+echo delay_rise_ps = $delayrisev
+echo delay_fall_ps = $delayfallv
+echo transition_rise_ps = $transrisev
+echo transition_fall_ps = $transfallv
 .endc
 
 .end
