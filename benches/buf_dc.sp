@@ -144,6 +144,8 @@ if $unity > 0
     let nm_v = nml
   end
   set nmv = $&nm_v
+  set nmhv = $&nmh
+  set nmlv = $&nml
 end
 
 * Off-branch current, A high
@@ -283,6 +285,23 @@ echo swing_zn_v = $&swing_zn_v
 echo tail_error_mid_pct = $&terrm
 echo tail_drain_mid_v = $&tail_drain_mid_v
 echo vrfp_v = $&vrfp_v
+
+* Parts of each pick
+echo swing_error_z_pct = $&errz
+echo swing_error_zn_pct = $&errzn
+echo swing_error_offset_z_pct = $&oerrz
+echo swing_error_offset_zn_pct = $&oerrzn
+echo vsr_a1 = $&vsr1
+echo vsr_a0 = $&vsr0
+if $unity > 0
+  echo nm_high_v = $nmhv
+  echo nm_low_v = $nmlv
+end
+echo tail_error_a1_pct = $&terr1
+echo tail_error_a0_pct = $&terr0
+echo headroom_a1_mv = $&hr1
+echo headroom_a0_mv = $&hr0
+echo headroom_mid_mv = $&hrm
 .endc
 
 .end
