@@ -147,7 +147,7 @@ two unity-gain points, and the grid itself is swept only within 8 mV of each,
 so ``gain_a`` and ``nm_v`` are read from the same grid points as in a sweep
 of the whole range. The off-branch current is read on a 10 nA grid from -1 to
 25 uA in the same way: a 1 uA sweep finds the level, and the grid is swept
-within 100 nA of it.
+within 100 nA of it. A current outside this range is read as the nearer end.
 
 The figures of ``benches/buf_tran.sp`` are defined below.
 
@@ -162,8 +162,9 @@ The figures of ``benches/buf_tran.sp`` are defined below.
        minus ZN, the larger of the rising and falling edges. Each stage of the
        chain, and the cell, drives four efs_buf_1 inputs.
    * - ``transition_fo4_ps``
-     - 10 to 90 % time of Z minus ZN against its DC level, from the same run,
-       whose time step is at most 10 ps.
+     - 10 to 90 % time of Z minus ZN against its DC level, the larger of the
+       rising and falling edges, from the same run, whose time step is at
+       most 10 ps.
    * - ``toggle_ghz``
      - Highest frequency of a differential sine input at the full two-level
        swing at which both output pins still reach 80 % of their DC swing,
@@ -171,6 +172,39 @@ The figures of ``benches/buf_tran.sp`` are defined below.
        between 0.05 and 64 GHz. Each step simulates ten periods from the
        operating point, with time steps of at most 1/50 of a period, and
        judges the last three.
+
+Each figure that is the worst of several is printed with its parts, so that
+the log shows which part was taken. The parts are listed below. The suffix
+``a1`` stands for A high, ``a0`` for A low and ``mid`` for the switching
+point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Parts
+   * - ``swing_error_pct``
+     - ``swing_error_z_pct``, ``swing_error_zn_pct``
+   * - ``swing_error_offset_pct``
+     - ``swing_error_offset_z_pct``, ``swing_error_offset_zn_pct``
+   * - ``vsr``
+     - ``vsr_a1``, ``vsr_a0``
+   * - ``nm_v``
+     - ``nm_high_v``, ``nm_low_v``, printed only where the transfer has
+       unity-gain points
+   * - ``tail_error_pct``
+     - ``tail_error_a1_pct``, ``tail_error_a0_pct``
+   * - ``headroom_mv``
+     - ``headroom_a1_mv``, ``headroom_a0_mv``, ``headroom_mid_mv``
+   * - ``delay_fo4_ps``
+     - ``delay_rise_ps``, ``delay_fall_ps``
+   * - ``transition_fo4_ps``
+     - ``transition_rise_ps``, ``transition_fall_ps``
+
+The picks, the search limits and the toggle bisection are tested in
+``tests/unit/test_benches.cpp`` on stand-in netlists whose figures are known
+in closed form.
 
 4. Results
 ==========
