@@ -331,7 +331,7 @@ struct EdgesStandIn {
     double tau_fall = 60e-12;
 
     Params params() const {
-        return {{"bias_vbn", kVbn}, {"bias_vrfp", kVrfp}, {"swing", kVdd / 3}, {"edge_cap", 10e-12},
+        return {{"bias_vbn", kVbn}, {"bias_vrfp", kVrfp}, {"swing", kVdd / 3}, {"edge_cap", 10e-15},
                 {"tau_rise", tau_rise}, {"tau_fall", tau_fall}};
     }
 
