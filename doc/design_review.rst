@@ -290,7 +290,215 @@ cases and their outcome are listed below, most serious first.
 The review also noted that the placement resource count was far above its
 measured use. The default is now 2,000,000 against 79,707 used by efs_bias.
 
-4. Figures of the last full run
+4. Repairs after the review of the first landing
+================================================
+
+The first landing was run again from a clean clone and its figures were
+reproduced. The cases below came out of that review, with the tests that
+now cover them. Each test of this table was run once against a copy of the
+code or bench with the guarded check removed, and failed there; the copies
+were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 50
+
+   * - No.
+     - Case
+     - Severity
+     - Fix and covering test or run
+   * - B1
+     - The efs_bias fixture and IREF drew from the cell's VDD source, so
+       signoff's rig counted about 160 uW of bias current in every logic
+       cell's leakage. The pending row blamed signoff.
+     - serious
+     - The fixture draws from a source of its own at ``{vdd}``, and the
+       characteriser sets ``.param vdd``. The ``tool:`` row is removed. The
+       arcs check passes its 106 items, leakage included. Unit test ``a
+       fixture on a supply of its own takes the corner's vdd and stays out of
+       the cell's energy``.
+   * - B2
+     - With the pair constraints of the placer removed, every unit test still
+       passed. The common-centroid branch could be removed alone.
+     - serious
+     - Unit tests ``the pairs of efs_buf_1 mirror about the centre line, and
+       split pairs sit A B B A`` and ``a pair that a row order pushes off the
+       centre line is unsat with the cell named``.
+   * - B3
+     - The ``[[mirror]]`` groups of efs_bias were read and never used.
+     - minor
+     - Taken out. Mirrors are matched by size and by sitting in one row. A
+       description key that no step reads is refused. Unit test ``a cell
+       description with a key that placement does not read is refused``.
+   * - B4
+     - The output-level check and the quiet-output check of the
+       characteriser shared their message, so either could be removed.
+     - serious
+     - Each has its own message and cases just inside and just past its
+       limit. Unit tests ``an output past its level in a leakage state
+       fails`` and ``a quiet output that moves as far as an edge fails``.
+   * - B5
+     - No test looked at what a run leaves in its folder, at the count of
+       contacts in a column, at the Liberty text of the supply pins and the
+       static power, or at two trunks on one track.
+     - minor
+     - Unit tests ``worker folders keep their decks, logs and .spiceinit and
+       no wave file``, ``every diffusion contact lies in its Activ, and each
+       column holds as many as fit``, ``an RC cell characterises to its
+       closed forms`` (Liberty text, and the mean of unequal states in both
+       orders) and ``two trunks on one track keep Mn.b, and one grid step
+       closer is unsat``.
+   * - B6
+     - The picks of buf_dc and buf_tran had no tests, buf_tran measured the
+       transition on the rising edge only, and the tail copy of buf_dc
+       repeated the XNS size by hand.
+     - serious
+     - Stand-in tests in ``tests/unit/test_benches.cpp`` with both orders of
+       each pick, a case just past each row and search bound, the toggle
+       bisection against a single pole (4.892 GHz against 4.9 GHz by hand),
+       and missing or garbled netlists. The transition is measured on both
+       edges. A test holds the tail copy to XNS. The tests found that the
+       off-current search of buf_dc started at 0 uA instead of -1 uA, and an
+       off current below it started a sweep of millions of points; the
+       search now starts at -2 uA and reads a level beyond either end as
+       that end.
+   * - B7
+     - Values were typed into the generator: the least finger, a head inset,
+       the pin length, the trunk tracks and the router's bounds.
+     - minor
+     - The least finger of each row follows from Cnt.a, Cnt.c and the gate
+       bar's Metal1 clearance (0.35 um); a 0.30 um finger had no room for a
+       contact in any row. The rhigh head metal follows from M1.d, the pin
+       length is a template value checked against Mn.d, and the trunk tracks
+       follow from the rail bands. The router's bounds are named options, and
+       doc/tunables.rst lists every tunable. Unit tests of the least finger,
+       the head metal, the trunk tracks, and ``devices at their least and
+       greatest sizes are clean in the kit's DRC``.
+   * - B8
+     - At ss, 1.08 V and -40 C the operating point of efs_bias needed gmin
+       stepping, and the rhigh model warned of a voltage beyond its rating.
+     - minor
+     - The start-up bench bias_startup and its rows (doc/bias.rst section 7)
+       pass at both corners, -40, 25 and 125 C, with 1 and 64 tails. rhigh
+       has no voltage rating in the kit (vmax is left at its default), and
+       the warning comes from the first, failed Newton attempt, not from the
+       settled state. The cell is unchanged.
+   * - B9
+     - On a fresh machine ``make`` stopped for want of the Debian packages.
+     - minor
+     - ``make`` runs ``scripts/packages.sh``, which .ci/run also runs.
+       Tested on a clean clone with an empty HOME after libcli11-dev and
+       catch2 were removed: ``make`` installed both and built the library.
+
+5. Review of the amendments
+===========================
+
+The changes of section 4 amend plan sections 2.5, 4.1 to 4.4, 5 and 6.2. A
+review whose only input was the requirements and the plan with the
+amendments worked the cases below by hand and with ngspice runs of stand-in
+circuits (revision 2 sizes, an ideal replica loop, no wiring). Its figures are
+those of the stand-ins, not of the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 50
+
+   * - No.
+     - Case
+     - Severity
+     - Outcome
+   * - S1
+     - The rail-offset bench lowers the cell's VDD and raises its VSS by
+       5 mV each. In a stand-in, 10 mV on VSS alone cut the tail current by
+       10 to 16 % and moved the swing error by -14 to -25 points, while 10 mV
+       on VDD moved it by +2.5 to +4.3 points. A VSS drop between the bias
+       cell and a cell is the sensitive side.
+     - serious
+     - Open. The row's 10 mV split is the bench's choice, and the worst split
+       is not measured. It belongs to the strap pitch of the routed block,
+       which must hold the VSS drop as well as the VDD drop, and is listed
+       under ``library:block:routed``.
+   * - S2
+     - A fixture and the cell that share a VSS source would mix currents.
+     - minor
+     - No change. Every port of the cell sits behind a 0 V probe of its own,
+       leakage is taken at the probes, and energy from the cell's own VDD and
+       VSS sources.
+   * - S5, S6
+     - The least finger of 0.35 um rests on the pad's end cap along the
+       finger. With fingers of 0.35 to 0.53 um on a 10 nm grid, some widths
+       have no equal split (for example a single device of 0.54 to 0.69 um,
+       or a split pair of 3.4 um), and a sizing step that steps by 10 nm may
+       write one.
+     - serious
+     - Open for the sizing step (``library:sizing:efsteer_size``), which must
+       choose only widths that the finger rule and the rows can build. A
+       width that cannot be split stops the build today with the rule named.
+       A pad with its end cap across the finger would allow 0.30 um.
+   * - S7
+     - The rhigh heads carry one contact, where the kit's own layout
+       generator draws a contact bar, and the kit's model takes its head
+       resistance from that bar.
+     - minor
+     - Open, and left for the next change of the resistor generator. The
+       extraction compares w and l only, so the difference does not show in
+       lvs or pex.
+   * - S8
+     - The trunk tracks could become non-contiguous or come closer than Mn.b
+       to a bias track for other deck values.
+     - minor
+     - Handled. The tracks are a set with the holes excluded, and the
+       template check of the bias track pitch stops a deck where Mn.b exceeds
+       it. Unit test ``the trunk tracks are those clear of the rail bands and
+       the bias tracks`` at Mn.b of 0.21 and 0.15.
+   * - S9
+     - The routing unsat message names the landing cap and the stretch limit
+       even where the clash has another cause.
+     - minor
+     - No change. The message also gives the constraints of the unsat core,
+       which name the cause.
+   * - S10
+     - Settling was judged against the value at the end of the run, so a slow
+       drift could pass as settled.
+     - serious
+     - Fixed in bias_startup and bias_tran. Both judge settling against the
+       operating point of the same deck, and rows hold the end of the run
+       within 1 % of it (bias_startup_vbn_end, bias_startup_vrfp_end,
+       bias_settle_end).
+   * - S11
+     - The start-up bench had one load and a settling limit that no row asked
+       for.
+     - minor
+     - Fixed. It runs with 1 and 64 tails, and its settling row takes the
+       200 ns of bias_settle, counted from the end of the ramp.
+   * - S12
+     - The rhigh model compares each terminal's voltage with the body, not the
+       voltage across a segment.
+     - minor
+     - The bench prints the largest terminal voltage against VSS
+       (``rhigh_body_v``), and doc/bias.rst section 7.1 gives the current
+       density against the kit's 0.6 mA/um.
+   * - S13
+     - A quiet output of a correct AND2 rose by 31 to 42 % of the input swing
+       on fast unloaded edges in a stand-in, through the upper pair's common
+       source. A check of the largest excursion of one output would refuse
+       it.
+     - serious
+     - Fixed before landing. The ends of the window still move less than an
+       edge, and a glitch fails only where the pair swaps its levels. Unit
+       test ``a quiet output that moves as far as an edge fails``.
+   * - S14
+     - A transition whose far threshold is never crossed could leave the other
+       edge printed as the worse.
+     - minor
+     - Handled. A failed measure voids the run, and the stand-in tests of
+       buf_tran cover both orders.
+
+Cases S3 and S4 asked for wording that the pages already carry, and S15 asked
+for plan text for the requirements that had no amendment; those requirements
+are covered by section 4.
+
+6. Figures of the last full run
 ===============================
 
 The figures below are the worst values of ``signoff run signoff/efsteer.toml``
