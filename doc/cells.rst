@@ -76,9 +76,10 @@ constraints from an unsat core.
 
 Placement and routing run under a z3 resource count (``rlimit``), never a
 time-out. unsat, unknown or an exhausted count stops the build with the
-cell's name. The counts below were printed by ``build/efsteer cells`` on the
-committed sources. The defaults, set from this use, are 2,000,000 for placement
-and 400,000,000 for routing.
+cell's name. The counts below were printed by ``build/efsteer cells`` in
+``.ci/run`` on a clean clone of commit c4481c4. The defaults, set from this
+use, are 2,000,000 for placement and 400,000,000 for routing
+(doc/tunables.rst).
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +93,7 @@ and 400,000,000 for routing.
      - 116
      - 55.68
      - 79,707
-     - 94,764,795
+     - 91,995,200
    * - efs_buf_1
      - 22
      - 10.56
@@ -101,4 +102,5 @@ and 400,000,000 for routing.
 
 The routing count of efs_bias grows steeply with the number of candidate
 landings. Each stub therefore keeps at most six landings on its own metal,
-and a gate bar may stretch three sites beyond its ends.
+and a gate bar may stretch three sites beyond its ends. Both bounds are
+router options (doc/tunables.rst).
