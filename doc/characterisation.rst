@@ -428,9 +428,11 @@ The static power of ``efs_buf_1`` is its tail current times the supply, and
 the bench ``buf_dc`` measures that current on its own (``tail_error_pct``). On
 the extracted netlist at ss_1p08V_125C the bench gives a tail current 4.04 %
 below 50 uA, which is 51.82 uW at 1.08 V; the Liberty figure is 51.82 uW
-(``lib/efsteer_ss_1p08V_125C.lib``, bench figure from
-``signoff run signoff/efsteer.toml --only spec``). The two agree within
-0.1 %, where a factor of two or a wrong supply would show at once.
+(``lib/efsteer_ss_1p08V_125C.lib``). Both come from ``.ci/run`` on a clean
+clone of commit c4481c4, the bench figure from its ``signoff run`` and the
+Liberty figure from its ``efsteer characterise``, which rebuilt the committed
+library. The two agree within 0.1 %, where a factor of two or a wrong supply
+would show at once.
 
 8. Not done
 ===========

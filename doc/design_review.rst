@@ -502,8 +502,10 @@ are covered by section 4.
 ===============================
 
 The figures below are the worst values of ``signoff run signoff/efsteer.toml``
-in ``.ci/run`` on a clean clone, on the extracted netlists of the committed
-layouts, over tt_1p20V_25C and ss_1p08V_125C and each row's sweep.
+in ``.ci/run`` on a clean clone of commit c4481c4, pinned to two cores, on
+the extracted netlists of the committed layouts, over tt_1p20V_25C and
+ss_1p08V_125C and each row's sweep. The rows from bias_settle_end on are the
+project's own rows of ``signoff/efsteer.toml``; the others are locked.
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +521,7 @@ layouts, over tt_1p20V_25C and ss_1p08V_125C and each row's sweep.
      - -10 to 10 %
      - met
    * - buf_swing_rail_offset
-     - -11.26 %
+     - -11.25 %
      - tt
      - -15 to 15 %
      - met
@@ -548,8 +550,13 @@ layouts, over tt_1p20V_25C and ss_1p08V_125C and each row's sweep.
      - ss
      - 50 mV or more
      - met
+   * - buf_delay_bound
+     - 297.3 ps
+     - ss
+     - 200 ps or less
+     - missed, pending
    * - buf_delay (stretch)
-     - 297 ps
+     - 297.3 ps
      - ss
      - 100 ps or less
      - missed
@@ -579,12 +586,42 @@ layouts, over tt_1p20V_25C and ss_1p08V_125C and each row's sweep.
      - 200 uA or less
      - met
    * - bias_phase_margin
-     - 73.1 degrees
+     - 72.8 degrees
      - tt, 1 tail, -40 C, 1.32 V
      - 60 degrees or more
      - met
    * - bias_settle
      - 174.6 ns
      - ss, 64 tails, -40 C, 1.08 V
+     - 200 ns or less
+     - met
+   * - bias_settle_end
+     - -0.0002 %
+     - ss, 1 tail, 125 C, 1.08 V
+     - -1 to 1 %
+     - met
+   * - bias_startup_vbn
+     - 0.382 V
+     - tt, 64 tails, 125 C
+     - 0.35 to 0.65 V
+     - met
+   * - bias_startup_vrfp
+     - 0.181 V
+     - ss, 1 tail, -40 C
+     - 0.12 to 0.70 V
+     - met
+   * - bias_startup_vbn_end
+     - -0.0001 %
+     - tt, 64 tails, 125 C
+     - -1 to 1 %
+     - met
+   * - bias_startup_vrfp_end
+     - -0.0002 %
+     - ss, 1 tail, 125 C
+     - -1 to 1 %
+     - met
+   * - bias_startup_settle
+     - 152.0 ns
+     - ss, 64 tails, -40 C
      - 200 ns or less
      - met
