@@ -395,9 +395,9 @@ were not committed.
 
 The changes of section 4 amend plan sections 2.5, 4.1 to 4.4, 5 and 6.2. A
 review whose only input was the requirements and the plan with the
-amendments worked the cases below by hand and with ngspice runs of stand-in
-circuits (revision 2 sizes, an ideal replica loop, no wiring). Its figures are
-those of the stand-ins, not of the cells.
+amendments worked the cases below with hand calculations and with ngspice
+runs of stand-in circuits (revision 2 sizes, an ideal replica loop, no
+wiring). Its figures are those of the stand-ins, not of the cells.
 
 .. list-table::
    :header-rows: 1
