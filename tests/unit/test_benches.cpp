@@ -150,6 +150,19 @@ BenchRun run_bench(const std::string& bench, const std::string& run, const Param
     return {result.log, parse_values(result.log, folder + "/" + bench + ".log", wanted)};
 }
 
+// Every value printed under one name, in the order printed
+std::vector<double> every_value(const std::string& log, const std::string& where, const std::string& name) {
+    std::vector<double> values;
+    std::istringstream in(log);
+    for (std::string line; std::getline(in, line);) {
+        std::istringstream words(line);
+        std::string first;
+        if (!(words >> first) || lower(first) != name) continue;
+        values.push_back(parse_values(line, where, {name}).at(name));
+    }
+    return values;
+}
+
 std::vector<std::string> names_of(const Figures& figures) {
     std::vector<std::string> names;
     for (const auto& [name, value] : figures) names.push_back(name);
@@ -606,4 +619,10 @@ TEST_CASE("a figure echoed from an unset variable or left empty is not read as a
     CHECK_THROWS_WITH(parse_values("nm_v = $nmv\n", "inline", {"nm_v"}), ContainsSubstring("garbled"));
     CHECK_THROWS_WITH(parse_values("nm_high_v =\n", "inline", {"nm_high_v"}), ContainsSubstring("no value"));
     CHECK_THROWS_AS(check_log("Error: &nmh: no such variable.\nnm_high_v =\nefsteer-end\n", "inline"), Error);
+}
+
+TEST_CASE("a figure printed for each copy is read in order, and a garbled repeat is not read as a value") {
+    std::string log = "settle_ns = 1.25e+02\nupper_s             =  1.4e-07\nsettle_ns = 7.0e+01\n";
+    CHECK(every_value(log, "inline", "settle_ns") == std::vector<double>{125, 70});
+    CHECK_THROWS_WITH(every_value("settle_ns = 1.25e+02\nsettle_ns = $lows\n", "inline", "settle_ns"), ContainsSubstring("garbled"));
 }
