@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// test_benches.cpp: buffer benches on stand-in netlists
+// test_benches.cpp: buffer and bias benches on stand-in netlists
 // ---------------------------------------------------------------------------
 #include <algorithm>
 #include <cctype>
@@ -7,7 +7,9 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
+#include <optional>
 #include <regex>
 #include <sstream>
 
@@ -169,11 +171,13 @@ std::vector<std::string> names_of(const Figures& figures) {
     return names;
 }
 
-// Figures are printed to six digits
+// Figures are printed to six digits. Settling times also carry the integration error of the 2 ns steps,
+// near 0.1 ns on the fastest stand-in pole.
 double tolerance(const std::string& name) {
     if (name == "gain_a") return 0.002;
     if (name.find("_pct") != std::string::npos) return 0.005;
     if (name.find("_mv") != std::string::npos) return 0.01;
+    if (name.find("_ns") != std::string::npos) return 0.25;
     if (name.rfind("vsr", 0) == 0) return 2e-5;
     if (name.rfind("nm_", 0) == 0) return 0.5e-3;
     return 1e-5;
@@ -387,6 +391,164 @@ double toggle_ceiling_ghz() { return 64 * std::pow(0.05 / 64, 1.0 / 4096); }
 
 const std::vector<std::string> kTranFigures = {"delay_fo4_ps",  "transition_fo4_ps",  "toggle_ghz",        "delay_rise_ps",
                                                "delay_fall_ps", "transition_rise_ps", "transition_fall_ps"};
+
+// ---------------------------------------------------------------------------
+// Bias stand-in, tests/cases/benches/efs_bias_settling.sp, and its settling
+// ---------------------------------------------------------------------------
+const double kSourceR     = 100e3;
+const double kHoldR       = 10;
+const double kOnSupply    = 1e-3;
+const double kBand        = 0.01;
+const double kStartupRamp = 100e-9;
+const double kStartupEnd  = 600e-9;
+const double kTranRamp    = 1e-9;
+const double kTranEnd     = 1e-6;
+const double kHoldEnd     = 20.1e-9;
+
+// The hold switch opens when its control falls through vt - vh = 0.4 V, 60 % into the 100 ps fall, so
+// the lower copy starts 40 ps before bias_tran counts from.
+const double kSwitchOpen = 20.06e-9;
+
+// The last time a departure crosses the edge of the 1 % band, or NaN if it never does
+double settle_time(const std::function<double(double)>& deviation, double end) {
+    const double step = 0.01e-9;
+    auto outside      = [&](double t) { return std::abs(deviation(t)) > kBand; };
+    for (double late = end; late > step; late -= step) {
+        double early = late - step;
+        if (outside(late) == outside(early)) continue;
+        for (int i = 0; i < 60; ++i) {
+            double middle = (early + late) / 2;
+            (outside(middle) == outside(early) ? early : late) = middle;
+        }
+        return (early + late) / 2;
+    }
+    return std::nan("");
+}
+
+// One output of the stand-in: its operating point, and its departure from it as a share
+struct Output {
+    double level     = 0;
+    double tau       = 0;
+    double drift     = 0;  // slow term as it appears at the output
+    double drift_tau = 0;
+    double onset     = 0;  // the supply detection, at the middle of its short rise
+    double kick      = 0;
+    double ramp      = 0;
+    std::optional<double> release;
+    double held = 0;  // share of the operating point while the hold switch is on
+
+    double slow(double t) const { return drift * std::exp(-std::max(t - onset, 0.0) / drift_tau); }
+
+    double deviation(double t) const {
+        if (release) {
+            if (t < *release) return held - 1;
+            return slow(t) + (held - 1 - slow(*release)) * std::exp(-(t - *release) / tau);
+        }
+        double rate = kick * kVdd / ramp;
+        double lift = t < ramp ? rate * tau * (1 - std::exp(-t / tau))
+                               : rate * tau * (std::exp(ramp / tau) - 1) * std::exp(-t / tau);
+        double rise = t < onset ? -1 : slow(t) - (1 + drift) * std::exp(-(t - onset) / tau);
+        return rise + lift / level;
+    }
+
+    double at(double t) const { return level * (1 + deviation(t)); }
+    double settle(double end) const { return settle_time([this](double t) { return deviation(t); }, end); }
+};
+
+struct BiasStandIn {
+    double vbn_target  = 0.5;
+    double vbn_tau     = 40e-9;
+    double vbn_drift   = 0;
+    double vrfp_target = 0.35;
+    double vrfp_tau    = 60e-9;
+    double vrfp_drift  = 0;
+    double vrfp_kick   = 0;
+    double drift_tau   = 1e-6;
+    double iref_v      = 0.9;
+    double vref_v      = 0.6;
+    double load_r      = 1e12;
+    double tails       = 1;
+
+    Params params() const {
+        return {{"tails", tails},
+                {"on_supply", kOnSupply},
+                {"source_r", kSourceR},
+                {"load_r", load_r},
+                {"drift_tau", drift_tau},
+                {"vbn_target", vbn_target},
+                {"vbn_tau", vbn_tau},
+                {"vbn_drift", vbn_drift},
+                {"vrfp_target", vrfp_target},
+                {"vrfp_tau", vrfp_tau},
+                {"vrfp_drift", vrfp_drift},
+                {"vrfp_kick", vrfp_kick},
+                {"iref_v", iref_v},
+                {"vref_v", vref_v}};
+    }
+
+    // share of each target left at the output by the source resistance and the tails
+    double share() const {
+        double load = load_r / tails;
+        return load / (load + kSourceR);
+    }
+
+    Output output(double target, double tau, double drift, double kick, double ramp) const {
+        Output out;
+        out.level     = target * share();
+        out.tau       = tau * share();
+        out.drift     = drift * drift_tau / (drift_tau - out.tau);
+        out.drift_tau = drift_tau;
+        out.onset     = ramp * kOnSupply / kVdd / 2;
+        out.kick      = kick;
+        out.ramp      = ramp;
+        return out;
+    }
+
+    Output vbn(double ramp) const { return output(vbn_target, vbn_tau, vbn_drift, 0, ramp); }
+    Output vrfp(double ramp) const { return output(vrfp_target, vrfp_tau, vrfp_drift, vrfp_kick, ramp); }
+
+    Output vrfp_held() const {
+        Output out    = vrfp(kTranRamp);
+        double shunt  = 1 / (1 / kHoldR + tails / load_r);
+        double target = 1 + vrfp_drift * std::exp(-(kSwitchOpen - out.onset) / drift_tau);
+        out.release   = kSwitchOpen;
+        out.held      = target * shunt / (shunt + kSourceR) / share();
+        return out;
+    }
+
+    Figures startup() const {
+        auto low  = vbn(kStartupRamp);
+        auto high = vrfp(kStartupRamp);
+        Figures f;
+        f["vbn_startup_v"]      = low.at(kStartupEnd);
+        f["vrfp_startup_v"]     = high.at(kStartupEnd);
+        f["vbn_end_error_pct"]  = 100 * low.deviation(kStartupEnd);
+        f["vrfp_end_error_pct"] = 100 * high.deviation(kStartupEnd);
+        f["vbn_settle_ns"]      = 1e9 * low.settle(kStartupEnd);
+        f["vrfp_settle_ns"]     = 1e9 * high.settle(kStartupEnd);
+        f["startup_ns"]         = std::max(0.0, std::max(f["vbn_settle_ns"], f["vrfp_settle_ns"]) - 1e9 * kStartupRamp);
+        f["feed_v"]             = iref_v - f["vbn_startup_v"];
+        f["upper_v"]            = (kVdd - vref_v) / 2;
+        f["lower_v"]            = vref_v / 4;
+        f["rhigh_body_v"]       = std::max({std::abs(iref_v), std::abs(f["vbn_startup_v"]), kVdd, std::abs(vref_v)});
+        return f;
+    }
+
+    // upper copy first, then the lower copy, as the bench prints them
+    std::map<std::string, std::vector<double>> settling() const {
+        auto upper = vrfp(kTranRamp);
+        auto lower = vrfp_held();
+        return {{"settle_ns", {1e9 * upper.settle(kTranEnd), 1e9 * (lower.settle(kTranEnd) - kHoldEnd)}},
+                {"end_error_pct", {100 * upper.deviation(kTranEnd), 100 * lower.deviation(kTranEnd)}}};
+    }
+};
+
+const std::vector<std::string> kBiasNetlists = {"efs_bias_settling.sp", "efs_buf_1_load.sp"};
+
+BenchRun run_startup(const std::string& run, const BiasStandIn& standin,
+                     const std::vector<std::string>& netlists = kBiasNetlists) {
+    return run_bench("bias_startup", run, standin.params(), netlists, names_of(standin.startup()));
+}
 
 }  // namespace
 
@@ -610,6 +772,153 @@ TEST_CASE("buf_tran fails on a missing or garbled stand-in netlist") {
     CHECK_THAT(log_of("buf_tran", "missing"), ContainsSubstring("Could not find include file"));
     CHECK_THROWS_AS(run_bench("buf_tran", "garbled", params, {"efs_buf_1_garbled.sp", "efs_bias.sp"}, kTranFigures), Error);
     CHECK_THAT(log_of("buf_tran", "garbled"), ContainsSubstring("Mismatch of .subckt"));
+}
+
+// ---------------------------------------------------------------------------
+// bias_startup
+// ---------------------------------------------------------------------------
+TEST_CASE("bias_startup takes VBN for startup_ns when it settles later, just inside 200 ns") {
+    BiasStandIn standin;
+    standin.vbn_tau  = 65.03e-9;
+    standin.vrfp_tau = 35e-9;
+    auto hand = standin.startup();
+
+    // just inside bias_startup_settle, with VDD the largest terminal
+    CHECK(hand["startup_ns"] > 199);
+    CHECK(hand["startup_ns"] < 200);
+    CHECK(hand["vbn_settle_ns"] > hand["vrfp_settle_ns"] + 100);
+    CHECK(hand["rhigh_body_v"] == kVdd);
+
+    auto run = run_startup("vbn_later", standin);
+    check_figures(run.values, hand);
+    CHECK(run.values["startup_ns"] < 200);
+    CHECK_THAT(run.values["startup_ns"], WithinAbs(run.values["vbn_settle_ns"] - 100, 1e-3));
+}
+
+TEST_CASE("bias_startup takes VRFP for startup_ns when it settles later, just past 200 ns with 64 tails") {
+    BiasStandIn standin;
+    standin.tails    = 64;
+    standin.load_r   = 64 * 900e3;
+    standin.vbn_tau  = 30e-9;
+    standin.vrfp_tau = 72.5e-9;
+    standin.iref_v   = 1.3;
+    auto hand = standin.startup();
+
+    // just past bias_startup_settle, with 64 tails taking a tenth of each target and IREF the largest terminal
+    CHECK(hand["startup_ns"] > 200);
+    CHECK(hand["startup_ns"] < 201);
+    CHECK(hand["vrfp_settle_ns"] > hand["vbn_settle_ns"] + 100);
+    CHECK_THAT(standin.share(), WithinAbs(0.9, 1e-12));
+    CHECK(hand["rhigh_body_v"] == standin.iref_v);
+
+    auto run = run_startup("vrfp_later", standin);
+    check_figures(run.values, hand);
+    CHECK(run.values["startup_ns"] > 200);
+    CHECK_THAT(run.values["startup_ns"], WithinAbs(run.values["vrfp_settle_ns"] - 100, 1e-3));
+}
+
+// The divider tap sits below VSS here so that the largest terminal is only the largest in magnitude.
+TEST_CASE("bias_startup prints startup_ns as 0 when both settle before the end of the ramp") {
+    BiasStandIn standin;
+    standin.vbn_tau  = 12e-9;
+    standin.vrfp_tau = 18e-9;
+    standin.vref_v   = -1.35;
+    auto hand = standin.startup();
+    CHECK(hand["vbn_settle_ns"] < hand["vrfp_settle_ns"]);
+    CHECK(hand["vrfp_settle_ns"] < 90);
+    CHECK(hand["rhigh_body_v"] == -standin.vref_v);
+
+    auto run = run_startup("early", standin);
+    check_figures(run.values, hand);
+    CHECK(run.values["startup_ns"] == 0);
+}
+
+TEST_CASE("bias_startup prints a VBN drift just past 1 % at the end and a VRFP drift just inside it") {
+    BiasStandIn standin;
+    standin.vbn_target = 1.3;
+    standin.vbn_drift  = 0.01767;
+    standin.vrfp_drift = -0.01688;
+    auto hand = standin.startup();
+
+    // VBN leaves its band on the overshoot and does not come back, so its settling time is where it left;
+    // VRFP climbs into its band just before the end. VBN is the largest terminal.
+    CHECK(hand["vbn_end_error_pct"] > 1.005);
+    CHECK(hand["vbn_end_error_pct"] < 1.02);
+    CHECK(hand["vrfp_end_error_pct"] < -0.985);
+    CHECK(hand["vrfp_end_error_pct"] > -0.995);
+    CHECK(hand["vrfp_settle_ns"] > 550);
+    CHECK(hand["rhigh_body_v"] == hand["vbn_startup_v"]);
+
+    auto run = run_startup("vbn_drift", standin);
+    check_figures(run.values, hand);
+    CHECK(run.values["rhigh_body_v"] == run.values["vbn_startup_v"]);
+}
+
+TEST_CASE("bias_startup prints a VRFP drift just past -1 % at the end and settles VBN against the operating point") {
+    BiasStandIn standin;
+    standin.vbn_drift  = 0.01732;
+    standin.vrfp_drift = -0.01757;
+    standin.vrfp_kick  = 0.5;
+    auto hand = standin.startup();
+
+    // VRFP is lifted above its band by the ramp and falls through it to settle below
+    CHECK(hand["vrfp_end_error_pct"] < -1.005);
+    CHECK(hand["vrfp_end_error_pct"] > -1.02);
+    CHECK(hand["vbn_end_error_pct"] > 0.985);
+    CHECK(hand["vbn_end_error_pct"] < 0.995);
+
+    // VBN is within 1 % of its value at the end some 400 ns before it is within 1 % of the operating point
+    auto vbn        = standin.vbn(kStartupRamp);
+    double end      = vbn.deviation(kStartupEnd);
+    double near_end = 1e9 * settle_time([&](double t) { return (vbn.deviation(t) - end) / (1 + end); }, kStartupEnd);
+    CHECK(hand["vbn_settle_ns"] - near_end > 400);
+
+    auto run = run_startup("vrfp_drift", standin);
+    check_figures(run.values, hand);
+}
+
+TEST_CASE("bias_startup prints VBN just below and VRFP just above their rows") {
+    BiasStandIn standin;
+    standin.vbn_target  = 0.349;
+    standin.vrfp_target = 0.701;
+    standin.vrfp_tau    = 35e-9;
+    auto hand = standin.startup();
+    CHECK(hand["vbn_startup_v"] < 0.35);
+    CHECK(hand["vrfp_startup_v"] > 0.70);
+
+    auto run = run_startup("rows_low", standin);
+    check_figures(run.values, hand);
+}
+
+TEST_CASE("bias_startup prints VBN just above and VRFP just below their rows") {
+    BiasStandIn standin;
+    standin.vbn_target  = 0.651;
+    standin.vrfp_target = 0.119;
+    standin.vrfp_tau    = 35e-9;
+    auto hand = standin.startup();
+    CHECK(hand["vbn_startup_v"] > 0.65);
+    CHECK(hand["vrfp_startup_v"] < 0.12);
+
+    auto run = run_startup("rows_high", standin);
+    check_figures(run.values, hand);
+}
+
+TEST_CASE("bias_startup fails when VRFP never enters its 1 % band") {
+    BiasStandIn standin;
+    standin.vrfp_drift = -0.03;
+    CHECK(std::isnan(standin.startup()["vrfp_settle_ns"]));
+    CHECK_THROWS_AS(run_startup("outside", standin), Error);
+    CHECK_THAT(log_of("bias_startup", "outside"), ContainsSubstring("vrfp_s  when(WHEN) : out of interval"));
+}
+
+TEST_CASE("bias_startup fails on a missing or garbled stand-in, or one without the vref node") {
+    BiasStandIn standin;
+    CHECK_THROWS_AS(run_startup("missing", standin, {"efs_bias_none.sp", "efs_buf_1_load.sp"}), Error);
+    CHECK_THAT(log_of("bias_startup", "missing"), ContainsSubstring("Could not find include file"));
+    CHECK_THROWS_AS(run_startup("garbled", standin, {"efs_bias_garbled.sp", "efs_buf_1_load.sp"}), Error);
+    CHECK_THAT(log_of("bias_startup", "garbled"), ContainsSubstring("Mismatch of .subckt"));
+    CHECK_THROWS_AS(run_startup("unlabelled", standin, {"efs_bias_unlabelled.sp", "efs_buf_1_load.sp"}), Error);
+    CHECK_THAT(log_of("bias_startup", "unlabelled"), ContainsSubstring("xdut.vref is not available"));
 }
 
 // ---------------------------------------------------------------------------
