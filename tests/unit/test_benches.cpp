@@ -550,6 +550,25 @@ BenchRun run_startup(const std::string& run, const BiasStandIn& standin,
     return run_bench("bias_startup", run, standin.params(), netlists, names_of(standin.startup()));
 }
 
+// bias_tran prints each figure once for each copy under one name, as signoff reads them
+std::map<std::string, std::vector<double>> run_settling(const std::string& run, const BiasStandIn& standin,
+                                                        const std::vector<std::string>& netlists = kBiasNetlists) {
+    auto log   = run_bench("bias_tran", run, standin.params(), netlists, {"settle_ns", "end_error_pct"}).log;
+    auto where = folder_of("bias_tran-" + run) + "/bias_tran.log";
+    return {{"settle_ns", every_value(log, where, "settle_ns")}, {"end_error_pct", every_value(log, where, "end_error_pct")}};
+}
+
+void check_settling(const std::map<std::string, std::vector<double>>& printed,
+                    const std::map<std::string, std::vector<double>>& hand) {
+    for (const auto& [name, values] : hand) {
+        REQUIRE(printed.at(name).size() == values.size());
+        for (std::size_t i = 0; i < values.size(); ++i) {
+            INFO(name << " of copy " << i + 1 << " printed " << printed.at(name)[i] << ", by hand " << values[i]);
+            CHECK_THAT(printed.at(name)[i], WithinAbs(values[i], tolerance(name)));
+        }
+    }
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -919,6 +938,84 @@ TEST_CASE("bias_startup fails on a missing or garbled stand-in, or one without t
     CHECK_THAT(log_of("bias_startup", "garbled"), ContainsSubstring("Mismatch of .subckt"));
     CHECK_THROWS_AS(run_startup("unlabelled", standin, {"efs_bias_unlabelled.sp", "efs_buf_1_load.sp"}), Error);
     CHECK_THAT(log_of("bias_startup", "unlabelled"), ContainsSubstring("xdut.vref is not available"));
+}
+
+// ---------------------------------------------------------------------------
+// bias_tran
+// ---------------------------------------------------------------------------
+TEST_CASE("bias_tran prints the upper copy first, here the slower to settle") {
+    BiasStandIn standin;
+    standin.vrfp_tau  = 30e-9;
+    standin.vrfp_kick = 0.9;
+    auto hand = standin.settling();
+    CHECK(hand["settle_ns"][0] > hand["settle_ns"][1] + 20);
+
+    check_settling(run_settling("upper_later", standin), hand);
+}
+
+TEST_CASE("bias_tran counts the lower copy from its release, here the slower to settle, with 64 tails") {
+    BiasStandIn standin;
+    standin.tails     = 64;
+    standin.load_r    = 64 * 900e3;
+    standin.vrfp_tau  = 30e-9 / 0.9;
+    standin.vrfp_kick = 0.3;
+    auto hand = standin.settling();
+    CHECK(hand["settle_ns"][1] > hand["settle_ns"][0] + 40);
+
+    check_settling(run_settling("lower_later", standin), hand);
+}
+
+TEST_CASE("bias_tran settles the lower copy just past 200 ns and the upper copy just inside") {
+    BiasStandIn standin;
+    standin.vrfp_tau  = 43.55e-9;
+    standin.vrfp_kick = 0.5698;
+    auto hand = standin.settling();
+    CHECK(hand["settle_ns"][0] > 199);
+    CHECK(hand["settle_ns"][0] < 200);
+    CHECK(hand["settle_ns"][1] > 200);
+    CHECK(hand["settle_ns"][1] < 201);
+
+    auto printed = run_settling("limit", standin);
+    check_settling(printed, hand);
+    CHECK(printed["settle_ns"][0] < 200);
+    CHECK(printed["settle_ns"][1] > 200);
+}
+
+// A slow VRFP pole leaves both copies below their drift at the end, the lower copy further, so the drift
+// alone takes the upper copy past 1 % and not the lower. The upper copy rises out of its band late enough
+// for the time steps to see it.
+TEST_CASE("bias_tran prints each copy's end error under a slow drift, the upper just past 1 %") {
+    BiasStandIn standin;
+    standin.vrfp_tau   = 145e-9;
+    standin.vrfp_kick  = 0.24;
+    standin.vrfp_drift = 0.02487;
+    auto hand = standin.settling();
+    CHECK(hand["end_error_pct"][0] > 1.02);
+    CHECK(hand["end_error_pct"][0] < 1.08);
+    CHECK(hand["end_error_pct"][1] < 0.98);
+    CHECK(hand["end_error_pct"][1] > 0.92);
+
+    check_settling(run_settling("drift", standin), hand);
+}
+
+TEST_CASE("bias_tran fails when the lower copy never enters its 1 % band") {
+    BiasStandIn standin;
+    standin.vrfp_tau   = 30e-9;
+    standin.vrfp_kick  = 0.9;
+    standin.vrfp_drift = -0.05;
+    auto hand = standin.settling();
+    CHECK_FALSE(std::isnan(hand["settle_ns"][0]));
+    CHECK(std::isnan(hand["settle_ns"][1]));
+    CHECK_THROWS_AS(run_settling("outside", standin), Error);
+    CHECK_THAT(log_of("bias_tran", "outside"), ContainsSubstring("lower_s  when(WHEN) : out of interval"));
+}
+
+TEST_CASE("bias_tran fails on a missing or garbled stand-in netlist") {
+    BiasStandIn standin;
+    CHECK_THROWS_AS(run_settling("missing", standin, {"efs_bias_none.sp", "efs_buf_1_load.sp"}), Error);
+    CHECK_THAT(log_of("bias_tran", "missing"), ContainsSubstring("Could not find include file"));
+    CHECK_THROWS_AS(run_settling("garbled", standin, {"efs_bias_garbled.sp", "efs_buf_1_load.sp"}), Error);
+    CHECK_THAT(log_of("bias_tran", "garbled"), ContainsSubstring("Mismatch of .subckt"));
 }
 
 // ---------------------------------------------------------------------------
