@@ -171,12 +171,14 @@ std::vector<std::string> names_of(const Figures& figures) {
     return names;
 }
 
-// Figures are printed to six digits. Settling times also carry the integration error of the 2 ns steps,
-// near 0.1 ns on the fastest stand-in pole.
+// Figures are printed to six digits. Settling times also carry the integration error of the steps: near
+// 0.1 ns for bias_startup, whose 2 ns steps meet stand-in poles as fast as 12 ns, and under 0.02 ns for
+// bias_tran, whose 1 ns steps meet poles of 30 ns and slower.
 double tolerance(const std::string& name) {
     if (name == "gain_a") return 0.002;
     if (name.find("_pct") != std::string::npos) return 0.005;
     if (name.find("_mv") != std::string::npos) return 0.01;
+    if (name == "settle_ns") return 0.05;
     if (name.find("_ns") != std::string::npos) return 0.25;
     if (name.rfind("vsr", 0) == 0) return 2e-5;
     if (name.rfind("nm_", 0) == 0) return 0.5e-3;
