@@ -464,7 +464,11 @@ wiring). Its figures are those of the stand-ins, not of the cells.
      - Fixed in bias_startup and bias_tran. Both judge settling against the
        operating point of the same deck, and rows hold the end of the run
        within 1 % of it (bias_startup_vbn_end, bias_startup_vrfp_end,
-       bias_settle_end).
+       bias_settle_end). A value that leaves its band and stays out still
+       gives the time it left as its settling time, so the end rows run at
+       the same points as the settling rows. Stand-in tests in
+       ``tests/unit/test_benches.cpp`` cover both picks, the clamp at the
+       end of the ramp, the drift and a value that never enters its band.
    * - S11
      - The start-up bench had one load and a settling limit that no row asked
        for.
