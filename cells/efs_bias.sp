@@ -1,29 +1,32 @@
 * efs_bias: replica bias, VBN and VRFP from IREF
 .subckt efs_bias IREF VBN VRFP VDD VSS
-+ wm=8u     lm=0.5u     ngm=10
-+ wtail=8u  ltail=0.5u  ngtail=10
-+ wpair=4u  lpair=0.13u ngpair=8
-+ wload=1u  lload=0.13u ngload=2
-+ wres=0.5u lres=2.7u   lfeed=2u
++ wm=16u    lm=1u       ngm=20
++ wtail=16u ltail=1u    ngtail=20
++ wlow=4u   lpair=0.13u nglow=8
++ wpair=3u  ngpair=6
++ wload=1.5u lload=0.5u ngload=2
++ wfix=1.3u lfix=1u    ngfix=2
++ wres=1u   lres=2.7u   wfeed=0.5u lfeed=2u
 + wot=1u    lot=0.5u    ngot=2
-+ win=0.7u  lin=0.5u    ngin=2
-+ wpd=1u    lpd=0.5u    ngpd=2
-+ wpo=0.5u  ngpo=1
-+ wnd=1u    lnd=0.5u    ngnd=2
-+ wno=0.5u  ngno=1
++ win=4u    lin=1u      ngin=8
++ wpd=2u    lpd=1u      ngpd=4
++ wpo=1u    ngpo=2
++ wnd=2u    lnd=1u      ngnd=4
++ wno=1u    ngno=2
 + wcp=8u    lcp=4u      ngcp=10
 + wcn=4u    lcn=2u      ngcn=5
 
 * Mirror
-XRF1 IREF VBN  VSS       rhigh        w={wres}  l={lfeed}
-XRF2 IREF VBN  VSS       rhigh        w={wres}  l={lfeed}
+XRF1 IREF VBN  VSS       rhigh        w={wfeed} l={lfeed}
+XRF2 IREF VBN  VSS       rhigh        w={wfeed} l={lfeed}
 XNM  VBN  VBN  VSS  VSS  sg13_lv_nmos w={wm}    l={lm}    ng={ngm}
 
 * Replica half cell
 XNS  tail VBN  VSS  VSS  sg13_lv_nmos w={wtail} l={ltail} ng={ngtail}
-XN0  mid  VDD  tail VSS  sg13_lv_nmos w={wpair} l={lpair} ng={ngpair}
+XN0  mid  VDD  tail VSS  sg13_lv_nmos w={wlow}  l={lpair} ng={nglow}
 XN1  rep  VDD  mid  VSS  sg13_lv_nmos w={wpair} l={lpair} ng={ngpair}
 XP1  rep  VRFP VDD  VDD  sg13_lv_pmos w={wload} l={lload} ng={ngload}
+XP3  rep  VSS  VDD  VDD  sg13_lv_pmos w={wfix}  l={lfix}  ng={ngfix}
 
 * Reference divider, VREF two thirds up
 XR1  VDD  ref1 VSS       rhigh        w={wres}  l={lres}
