@@ -1,7 +1,6 @@
 * efs_bias: replica bias, VBN and VRFP from IREF
 .subckt efs_bias IREF VBN VRFP VDD VSS
-+ wm=16u    lm=1u       ngm=20
-+ wtail=16u ltail=1u    ngtail=20
++ wt=16u    lt=1u       ngt=20
 + wlow=4u   lpair=0.13u nglow=8
 + wpair=3u  ngpair=6
 + wload=1.5u lload=0.5u ngload=2
@@ -19,10 +18,10 @@
 * Mirror
 XRF1 IREF VBN  VSS       rhigh        w={wfeed} l={lfeed}
 XRF2 IREF VBN  VSS       rhigh        w={wfeed} l={lfeed}
-XNM  VBN  VBN  VSS  VSS  sg13_lv_nmos w={wm}    l={lm}    ng={ngm}
+XNM  VBN  VBN  VSS  VSS  sg13_lv_nmos w={wt}    l={lt}    ng={ngt}
 
 * Replica half cell
-XNS  tail VBN  VSS  VSS  sg13_lv_nmos w={wtail} l={ltail} ng={ngtail}
+XNS  tail VBN  VSS  VSS  sg13_lv_nmos w={wt}    l={lt}    ng={ngt}
 XN0  mid  VDD  tail VSS  sg13_lv_nmos w={wlow}  l={lpair} ng={nglow}
 XN1  rep  VDD  mid  VSS  sg13_lv_nmos w={wpair} l={lpair} ng={ngpair}
 XP1  rep  VRFP VDD  VDD  sg13_lv_pmos w={wload} l={lload} ng={ngload}
