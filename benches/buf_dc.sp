@@ -33,10 +33,12 @@ izn    ZN    0     0
 * Tail copy for VDSAT
 * The extracted netlist renumbers devices, so the tail's VDSAT is read from
 * this copy of XNS, which follows the tail gate and drain voltages.
-* Its size must follow XNS in cells/efs_buf_1.sp.
+* Its size must follow XNS in cells/efs_buf_1.sp. efsteer size writes the
+* parameters below with the tail's size.
+.param copy_w = 16u copy_l = 1u copy_ng = 20
 ecd    CD    0     xdut.tail  0  1
 ecg    CG    0     VBN        0  1
-xcopy  CD    CG    0     0     sg13_lv_nmos  w=8u  l=0.5u  ng=10  mm_ok=0
+xcopy  CD    CG    0     0     sg13_lv_nmos  w={copy_w}  l={copy_l}  ng={copy_ng}  mm_ok=0
 
 .control
 set num_threads = 1
@@ -232,6 +234,37 @@ let dropn = v(VDDC) - v(ZN)
 set odz0 = $&drop
 set odn0 = $&dropn
 
+* Rail offset on one side only, 10 mV of cell VSS rise and then of cell VDD
+* drop; printed for the design review, no row judges them
+alter vddc dc = $vddv
+alter vssc dc = 10m
+alter vid dc = $dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set sdz1 = $&drop
+set sdn1 = $&dropn
+alter vid dc = -$dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set sdz0 = $&drop
+set sdn0 = $&dropn
+alter vddc dc = $vddv - 10m
+alter vssc dc = 0
+alter vid dc = $dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set ddz1 = $&drop
+set ddn1 = $&dropn
+alter vid dc = -$dvv
+op
+let drop = v(VDDC) - v(Z)
+let dropn = v(VDDC) - v(ZN)
+set ddz0 = $&drop
+set ddn0 = $&dropn
+
 * Figures
 let target = $vddv/3
 let errz = 100*(($dz0 - $dz1)/target - 1)
@@ -245,6 +278,18 @@ let oerrzn = 100*(($odn1 - $odn0)/target - 1)
 let swing_error_offset_pct = oerrz
 if abs(oerrzn) > abs(oerrz)
   let swing_error_offset_pct = oerrzn
+end
+let serrz = 100*(($sdz0 - $sdz1)/target - 1)
+let serrzn = 100*(($sdn1 - $sdn0)/target - 1)
+let swing_error_vss_pct = serrz
+if abs(serrzn) > abs(serrz)
+  let swing_error_vss_pct = serrzn
+end
+let derrz = 100*(($ddz0 - $ddz1)/target - 1)
+let derrzn = 100*(($ddn1 - $ddn0)/target - 1)
+let swing_error_vdd_pct = derrz
+if abs(derrzn) > abs(derrz)
+  let swing_error_vdd_pct = derrzn
 end
 let vsr1 = 1 - $ioff1v/$ib1
 let vsr0 = 1 - $ioff0v/$ib0
@@ -285,6 +330,8 @@ echo swing_zn_v = $&swing_zn_v
 echo tail_error_mid_pct = $&terrm
 echo tail_drain_mid_v = $&tail_drain_mid_v
 echo vrfp_v = $&vrfp_v
+echo swing_error_vss_pct = $&swing_error_vss_pct
+echo swing_error_vdd_pct = $&swing_error_vdd_pct
 
 * Parts of each pick
 echo swing_error_z_pct = $&errz

@@ -26,6 +26,11 @@ xl2    Z     ZN    L2    LN2   VBN  VRFP  VDD  VSS  efs_buf_1
 xl3    Z     ZN    L3    LN3   VBN  VRFP  VDD  VSS  efs_buf_1
 xl4    Z     ZN    L4    LN4   VBN  VRFP  VDD  VSS  efs_buf_1
 
+* Toggle search switch: the sizing step sets toggle_search to 0 to skip the
+* bisection, which takes most of the run
+.param toggle_search = 1
+vts    TS    0     {toggle_search}
+
 * Toggle copy, full-swing sine input and four loads
 vcm    CM    0     {vdd - vdd/6}
 vid    ID    0     dc 0 sin(0 {vdd/3} 1g)
@@ -42,6 +47,7 @@ set num_threads = 1
 
 * Input levels from the chain
 op
+set searchv = $&v(TS)
 let dv = abs(v(A2) - v(AN2))
 let cm = (v(A2) + v(AN2))/2
 set dvv = $&dv
@@ -105,7 +111,11 @@ set transfallv = $&transition_fall_ps
 set flo = 50e6
 set fhi = 64e9
 set passed = 0
-repeat 12
+set rounds = 12
+if $searchv < 0.5
+  set rounds = 0
+end
+repeat $rounds
   let fm = sqrt($flo*$fhi)
   let period = 1/fm
   let tstep = period/50
@@ -136,7 +146,9 @@ end
 
 echo delay_fo4_ps = $delayv
 echo transition_fo4_ps = $transv
-echo toggle_ghz = $&toggle_ghz
+if $searchv > 0.5
+  echo toggle_ghz = $&toggle_ghz
+end
 echo delay_rise_ps = $delayrisev
 echo delay_fall_ps = $delayfallv
 echo transition_rise_ps = $transrisev

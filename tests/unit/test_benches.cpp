@@ -93,12 +93,18 @@ Device tail_of_cell() {
 Device tail_copy_of_bench() {
     std::string path = kRoot + "/benches/buf_dc.sp";
     std::vector<std::vector<std::string>> found;
+    std::map<std::string, std::string> params;
     std::istringstream in(slurp(path));
     for (std::string line; std::getline(in, line);) {
         std::istringstream words_in(line);
         std::vector<std::string> words;
         for (std::string word; words_in >> word;) words.push_back(word);
         if (!words.empty() && lower(words[0]) == "xcopy") found.push_back(words);
+        if (words.empty() || lower(words[0]) != ".param") continue;
+        for (std::size_t i = 1; i + 2 < words.size(); i += 3) {
+            if (words[i + 1] != "=") throw Error(fmt::format("{}: cannot read '{}'", path, line));
+            params[lower(words[i])] = words[i + 2];
+        }
     }
     if (found.size() != 1) throw Error(fmt::format("{} has {} lines of xcopy, not one", path, found.size()));
 
@@ -109,7 +115,13 @@ Device tail_copy_of_bench() {
     for (std::size_t i = 6; i < words.size(); ++i) {
         auto equals = words[i].find('=');
         if (equals == std::string::npos) throw Error(fmt::format("{}: xcopy has '{}'", path, words[i]));
-        given[lower(words[i].substr(0, equals))] = spice_number(words[i].substr(equals + 1));
+        std::string value = words[i].substr(equals + 1);
+        if (value.size() > 2 && value.front() == '{' && value.back() == '}') {
+            auto param = params.find(lower(value.substr(1, value.size() - 2)));
+            if (param == params.end()) throw Error(fmt::format("{}: xcopy takes {} but no .param gives it", path, value));
+            value = param->second;
+        }
+        given[lower(words[i].substr(0, equals))] = spice_number(value);
     }
     for (const char* key : {"w", "l", "ng"})
         if (!given.count(key)) throw Error(fmt::format("{}: xcopy gives no {}", path, key));
