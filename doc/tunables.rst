@@ -151,3 +151,40 @@ Each value is set in the deck named, and the benches print their figures as
      - 100 points a decade, 1 kHz to 10 GHz
      - bias_ac.sp
      - unity-gain frequency and phase of the replica loop
+
+5. Sizing
+=========
+
+The table below lists the counts and steps that bound ``efsteer size``. Each
+is set in the ``[size]`` table of a cell description (``cells/CELL.toml``),
+so its value belongs to the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 26 36
+
+   * - Name
+     - Value
+     - Where
+     - Reason
+   * - runs
+     - per cell
+     - ``[size] runs``, ``--runs``
+     - count limit of the ngspice runs of one search. A candidate whose runs
+       would pass it is not started, and a deck already run in the search is
+       not counted again. ``--runs`` may only lower it.
+   * - samples
+     - per cell, 2 or more
+     - ``[size] samples``
+     - mismatch samples of a target of the step's own that takes a statistic
+       and gives no count. A row of the limits keeps its own count.
+   * - seed
+     - per cell
+     - ``[size] seed``
+     - first seed of the mismatch samples. Sample k uses seed + k, so every
+       search of a cell sees the same samples.
+   * - quantum
+     - per objective entry, 0 when absent
+     - ``[size] quantum``
+     - two values closer than this are equal in the objective, and the next
+       entry (such as the area) decides between the points.

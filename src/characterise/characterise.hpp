@@ -4,6 +4,7 @@
 #pragma once
 
 #include <array>
+#include <functional>
 #include <map>
 #include <memory>
 #include <stdexcept>
@@ -275,9 +276,12 @@ struct RunResult {
     double core_seconds = 0;
 };
 
+// Throws when a log voids its run.
+using LogCheck = std::function<void(const std::string& text, const std::string& where)>;
+
 std::string find_ngspice();
 RunResult run_ngspice(const std::string& ngspice, const std::string& folder, const std::string& deck_name,
-                      const std::string& deck_text, const std::string& pdk_root);
+                      const std::string& deck_text, const std::string& pdk_root, const LogCheck& check = check_log);
 
 // ---- Liberty and Verilog
 struct LibraryCell {

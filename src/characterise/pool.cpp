@@ -55,7 +55,7 @@ std::string find_ngspice() {
 }
 
 RunResult run_ngspice(const std::string& ngspice, const std::string& folder, const std::string& deck_name,
-                      const std::string& deck_text, const std::string& pdk_root) {
+                      const std::string& deck_text, const std::string& pdk_root, const LogCheck& check) {
     fs::create_directories(folder);
 
     // the kit's start-up file, and the deck
@@ -115,7 +115,7 @@ RunResult run_ngspice(const std::string& ngspice, const std::string& folder, con
                                             : fmt::format("signal {}", WTERMSIG(status));
         throw Error(fmt::format("ngspice ended with {} on {}; the log ends with:\n{}", how, deck.string(), tail(result.log, 8)));
     }
-    check_log(result.log, log.string());
+    check(result.log, log.string());
     return result;
 }
 

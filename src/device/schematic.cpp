@@ -250,11 +250,13 @@ CellSpec read_cell_spec(const std::string& path) {
             spec.pairs.push_back(names);
         }
 
-    // a key the placer would not read is refused rather than passed over
-    static const std::set<std::string> known = {"cell", "about", "ports", "legal", "drive", "pin", "device", "row", "pair"};
+    // a key the placer would not read is refused rather than passed over; [size] belongs to efsteer size
+    static const std::set<std::string> known = {"cell", "about", "ports", "legal", "drive", "pin", "device", "row", "pair", "size"};
     for (const auto& [key, node] : table)
         if (!known.count(std::string(key.str())))
             throw std::runtime_error(fmt::format("{}: unknown key {}", path, key.str()));
+    if (table.contains("size") && !table["size"].is_table())
+        throw std::runtime_error(fmt::format("{}: size must be a table", path));
     return spec;
 }
 
