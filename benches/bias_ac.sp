@@ -36,10 +36,18 @@ ac dec 100 1k 10g
 let loop   = i(vdrv1)/i(vdrv2) - 1
 let gain   = mag(loop)
 let phase  = cph(loop)*180/pi
-meas ac unity_hz when gain = 1 fall = 1
-meas ac unity_phase find phase at = unity_hz
-let phase_margin_deg = 180 + unity_phase
+* A loop whose gain stays below 1 from the lowest frequency never crosses
+* unity and cannot ring; its margin is printed as 180 degrees, and its DC
+* gain shows how poorly it regulates (bias_dc loop_error_pct)
+let loop_gain_dc = gain[0]
+let phase_margin_deg = 180
+if loop_gain_dc > 1
+  meas ac unity_hz when gain = 1 fall = 1
+  meas ac unity_phase find phase at = unity_hz
+  let phase_margin_deg = 180 + unity_phase
+end
 print phase_margin_deg
+print loop_gain_dc
 
 * Capacitance on VRFP with the loop open
 let open_pf = -imag(i(vdrv2))/(2*pi*frequency)*1e12

@@ -188,3 +188,24 @@ so its value belongs to the cell.
      - ``[size] quantum``
      - two values closer than this are equal in the objective, and the next
        entry (such as the area) decides between the points.
+   * - confirm_seed
+     - per cell, 0 for none
+     - ``[size] confirm_seed``
+     - first seed of a second sample set on which the pick's sampled targets
+       run once more for the report. It must differ from ``seed``.
+   * - share, vrfp, current
+     - 0.5, 0.41 V, 50 uA (efs_buf_1)
+     - ``[size.first]``
+     - inputs of the first point: the fixed load's share of the load current
+       at the full swing, the trimmed load's gate at tt (the middle of the
+       VRFP window) and the tail current of the design point.
+   * - probe overdrives
+     - 0.6 and 0.8 V
+     - ``kProbeLow``, ``kProbeHigh`` in ``src/size/first_point.cpp``
+     - gate voltages of the square-law fit of the first point, about the
+       operating region of the pair and the loads.
+   * - gain step
+     - 0.001
+     - ``design_half_cell`` in ``src/size/first_point.cpp``
+     - step of the first point's search for the least gain that meets Eq. 2
+       and the square-law VSR, up to a gain of 10.

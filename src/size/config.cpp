@@ -301,7 +301,7 @@ SizeSpec read_size_spec(const std::string& cells_dir, const std::string& cell, c
     SizeSpec spec;
     spec.cell = cell;
     Reader reader(path, "size.");
-    reader.known(*size, {"runs", "samples", "seed", "objective", "quantum", "write", "param", "target"});
+    reader.known(*size, {"runs", "samples", "seed", "confirm_seed", "objective", "quantum", "write", "first", "param", "target"});
 
     // counts and seed
     auto runs = reader.integer(*size, "runs", 1);
@@ -310,6 +310,20 @@ SizeSpec read_size_spec(const std::string& cells_dir, const std::string& cell, c
     spec.samples = static_cast<int>(reader.integer(*size, "samples", 2).value_or(0));
     auto seed    = reader.integer(*size, "seed", 0);
     spec.seed    = seed.value_or(0);
+    spec.confirm_seed = reader.integer(*size, "confirm_seed", 1).value_or(0);
+    if (spec.confirm_seed && spec.confirm_seed == spec.seed) reader.refuse("confirm_seed", "must differ from seed");
+
+    // inputs of the first point, read by first_point
+    if (size->contains("first")) {
+        const auto* first = (*size)["first"].as_table();
+        if (!first) reader.refuse("first", "must be a table");
+        Reader item(path, "size.first.");
+        for (const auto& [key, node] : *first) {
+            auto value = node.value_exact<std::string>();
+            if (!value || value->empty()) item.refuse(std::string(key.str()), "must be a non-empty string");
+            spec.first[std::string(key.str())] = *value;
+        }
+    }
 
     // cells and params
     std::map<std::string, CellSource> sources;
@@ -323,7 +337,7 @@ SizeSpec read_size_spec(const std::string& cells_dir, const std::string& cell, c
         const auto* entry = params->get(index)->as_table();
         if (!entry) reader.refuse("param", "entries must be tables");
         Reader item(path, fmt::format("size.param[{}].", index + 1));
-        item.known(*entry, {"name", "values", "fingers", "also"});
+        item.known(*entry, {"name", "values", "fingers", "also", "bench"});
         Param param;
         auto name = item.text(*entry, "name");
         if (!name) item.refuse("name", "is missing");
@@ -363,6 +377,19 @@ SizeSpec read_size_spec(const std::string& cells_dir, const std::string& cell, c
             if (!sources[also.cell].schematic.defaults.count(also.param))
                 named.refuse("also", fmt::format("{} is no default of the .subckt line of {}", also.param, also.cell));
             param.also.push_back(also);
+        }
+
+        for (const auto& text : named.texts(*entry, "bench").value_or(std::vector<std::string>{})) {
+            std::vector<std::string> parts;
+            std::stringstream in(text);
+            for (std::string part; std::getline(in, part, ':');) parts.push_back(part);
+            bool empty = std::any_of(parts.begin(), parts.end(), [](const std::string& part) { return part.empty(); });
+            if (parts.size() < 2 || parts.size() > 3 || empty || text.back() == ':')
+                named.refuse("bench", fmt::format("entry '{}' is not BENCH:PARAM or BENCH:PARAM:FINGERS", text));
+            if (!config.benches.count(parts[0])) named.refuse("bench", fmt::format("{} has no [[bench]] entry", parts[0]));
+            if (parts.size() == 3 && param.fingers.empty())
+                named.refuse("bench", fmt::format("entry '{}' names a finger count, but the param counts no fingers", text));
+            param.bench.push_back({parts[0], parts[1], parts.size() == 3 ? parts[2] : ""});
         }
 
         // finger split of every device that takes the width
@@ -455,7 +482,7 @@ SizeSpec read_size_spec(const std::string& cells_dir, const std::string& cell, c
         Target target;
         std::string figure;
         if (entry->contains("row")) {
-            item.known(*entry, {"row", "margin", "samples"});
+            item.known(*entry, {"row", "margin", "samples", "at"});
             target.row = *item.text(*entry, "row");
             auto found = config.rows.find(target.row);
             if (found == config.rows.end()) item.refuse("row", fmt::format("{} is no [[spec]] row of the configuration", target.row));
@@ -467,6 +494,11 @@ SizeSpec read_size_spec(const std::string& cells_dir, const std::string& cell, c
             target.min       = row.min;
             target.max       = row.max;
             target.at        = row.at;
+            for (auto& added : item.at(*entry, "at")) {
+                bool taken = std::any_of(row.at.begin(), row.at.end(), [&](const AtKey& key) { return key.key == added.key; });
+                if (taken) item.refuse("at", fmt::format("sets {}, which row {} sets already", added.key, row.name));
+                target.at.push_back(added);
+            }
             target.samples   = row.samples;
             auto samples     = item.integer(*entry, "samples", 0);
             if (samples && *samples < row.samples)

@@ -113,17 +113,29 @@ public:
         std::string folder = fmt::format("{}/cand_{:03}", context_.folder, evaluation.number);
         Plan runs          = plan(point);
 
-        // stage 1: runs without mismatch; stage 2: sampled runs, only once stage 1 passes
-        std::vector<RunKey> fixed, sampled;
-        for (const auto& [key, deck] : runs) (key.sample < 0 ? fixed : sampled).push_back(key);
-        execute(runs, fixed, folder, evaluation);
+        // stage 1: runs without mismatch, one bench at a time in the order the targets first name them, stopping
+        // at the first bench with a missed target; stage 2: sampled runs, only once stage 1 passes
+        std::vector<std::string> benches;
+        for (const auto& target : spec.targets)
+            if (target.samples == 0 && std::find(benches.begin(), benches.end(), target.bench) == benches.end())
+                benches.push_back(target.bench);
+        std::vector<RunKey> sampled;
+        for (const auto& [key, deck] : runs)
+            if (key.sample >= 0) sampled.push_back(key);
         evaluation.targets.resize(spec.targets.size());
+        for (std::size_t i = 0; i < spec.targets.size(); ++i) evaluation.targets[i].name = spec.targets[i].name;
         bool stage_one = true;
-        for (std::size_t i = 0; i < spec.targets.size(); ++i) {
-            evaluation.targets[i].name = spec.targets[i].name;
-            if (spec.targets[i].samples > 0) continue;
-            evaluation.targets[i] = judge(spec.targets[i], samples(runs, spec.targets[i]));
-            stage_one             = stage_one && evaluation.targets[i].passed;
+        for (const auto& bench : benches) {
+            if (!stage_one) break;
+            std::vector<RunKey> fixed;
+            for (const auto& [key, deck] : runs)
+                if (key.sample < 0 && key.bench == bench) fixed.push_back(key);
+            execute(runs, fixed, folder, evaluation);
+            for (std::size_t i = 0; i < spec.targets.size(); ++i) {
+                if (spec.targets[i].samples > 0 || spec.targets[i].bench != bench) continue;
+                evaluation.targets[i] = judge(spec.targets[i], samples(runs, spec.targets[i]));
+                stage_one             = stage_one && evaluation.targets[i].passed;
+            }
         }
         if (stage_one) {
             execute(runs, sampled, folder, evaluation);
@@ -183,6 +195,10 @@ private:
                 subckts[cell] = subckt_text(schematic, wiring == context_.wiring.end() ? std::vector<WireCap>{} : wiring->second.caps);
             }
 
+        std::map<std::string, std::string> followed;
+        for (const auto& [bench, values] : bench_values(spec, point))
+            for (const auto& [name, value] : values) followed[bench] += fmt::format(".param {}={}\n", name, value);
+
         Plan runs;
         for (const auto& target : spec.targets)
             for (const auto& key : target_runs(target)) {
@@ -191,7 +207,9 @@ private:
                 for (const auto& cell : context_.deck_cells.at(key.bench)) cells += "* " + cell + "\n" + subckts.at(cell);
                 std::string title  = fmt::format("* efsteer size {}: {} at {}", spec.cell, key.bench, key.where());
                 std::string header = corner_header(context_.models, context_.config.setup.corner(key.corner), key, spec.seed);
-                runs[key]          = run_deck(title, header, cells, context_.bodies.at(key.bench), key);
+                auto extra         = followed.find(key.bench);
+                std::string body   = context_.bodies.at(key.bench) + (extra == followed.end() ? "" : extra->second);
+                runs[key]          = run_deck(title, header, cells, body, key);
             }
         last_point_ = point;
         last_plan_  = runs;
@@ -397,7 +415,9 @@ Outcome size_cell(const Options& options) {
 
     // first point
     FirstPointInputs inputs;
-    inputs.cell    = spec.cell;
+    inputs.cell      = spec.cell;
+    inputs.schematic = fmt::format("{}/{}.sp", context.cells_dir, spec.cell);
+    inputs.models    = context.models;
     inputs.corners = context.config.setup.corners;
     inputs.header  = [&](const Corner& corner) { return corner_header(context.models, corner, RunKey{}, spec.seed); };
     inputs.run     = [&](const std::string& name, const std::string& deck) { return engine.run_single(name, deck); };
@@ -433,12 +453,39 @@ Outcome size_cell(const Options& options) {
     if (!met) throw Unmet(unmet_message(spec, pick));
     print(fmt::format("pick: cand {:03}  {}", pick.number, point_text(spec, pick.point)));
 
+    // the pick once more on a second seed set, for the report
+    if (spec.confirm_seed) {
+        Context again = context;
+        again.spec.seed = spec.confirm_seed;
+        again.folder    = fmt::format("{}/confirm", context.folder);
+        Engine second(again);
+        Evaluation confirmation = second.evaluate(pick.point);
+        outcome.core_seconds += second.core_seconds();
+        std::string lines = fmt::format("\nConfirmation of the pick on seeds from {} (not judged)\n", spec.confirm_seed);
+        for (std::size_t i = 0; i < spec.targets.size(); ++i) {
+            if (spec.targets[i].samples == 0) continue;
+            const TargetResult& result = confirmation.targets[i];
+            lines += fmt::format("  {:<24} {:>10.4g}  bound {}  {}\n", spec.targets[i].name, result.worst,
+                                 spec.targets[i].bound_text(), !result.evaluated ? "not run" : result.passed ? "met" : "missed");
+            print(fmt::format("confirmation {}: {:.4g} ({})", spec.targets[i].name, result.worst,
+                              !result.evaluated ? "not run" : result.passed ? "met" : "missed"));
+        }
+        outcome.report += lines;
+        spill(fmt::format("{}/{}.txt", under(options.root, options.reports), spec.cell), outcome.report);
+        spill(fmt::format("{}/report.txt", context.folder), outcome.report);
+    }
+
     // schematics
     if (options.write) {
         std::string line = fmt::format("{}{} at commit {}; the circuit below is hand-written.", kGeneratedPrefix, spec.cell, commit);
         for (const auto& cell : spec.write) {
             std::string path = fmt::format("{}/{}.sp", context.cells_dir, cell);
             spill(path, rewrite_defaults(slurp(path, "schematic"), outcome.chosen.at(cell), line, path));
+            print(fmt::format("wrote {}", path));
+        }
+        for (const auto& [bench, values] : bench_values(spec, pick.point)) {
+            std::string path = under(options.root, context.config.benches.at(bench));
+            spill(path, rewrite_params(slurp(path, "bench deck"), values, path));
             print(fmt::format("wrote {}", path));
         }
     }

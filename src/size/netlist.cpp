@@ -117,10 +117,11 @@ std::string run_deck(const std::string& title, const std::string& header, const 
 }
 
 void check_run_log(const std::string& text, const std::string& where) {
-    static const std::regex recovered(R"(^\s*warning: singular matrix:)", std::regex::icase);
+    // ngspice may print the warning after other text on the same line, which is kept
+    static const std::regex recovered(R"(warning: singular matrix:.*$)", std::regex::icase);
     std::string kept;
     std::istringstream in(text);
-    for (std::string line; std::getline(in, line);) kept += (std::regex_search(line, recovered) ? "" : line) + "\n";
+    for (std::string line; std::getline(in, line);) kept += std::regex_replace(line, recovered, "") + "\n";
     characterisation::check_log(kept, where);
 }
 
@@ -306,6 +307,43 @@ std::string rewrite_defaults(const std::string& text, const std::map<std::string
     result += line + ending;
     for (std::size_t i = 1; i < lines.size(); ++i)
         if (lines[i].rfind(kGeneratedPrefix, 0) != 0) result += lines[i];
+    return result;
+}
+
+std::string rewrite_params(const std::string& text, const std::map<std::string, std::string>& values,
+                           const std::string& where) {
+    std::map<std::string, int> seen;
+    std::string result;
+    for (auto raw : raw_lines(text)) {
+        auto words = words_of(raw);
+        if (!words.empty() && lower(words[0]) == ".param") {
+            std::string out;
+            std::size_t at = 0;
+            while (at < raw.size()) {
+                if (std::isspace(static_cast<unsigned char>(raw[at]))) {
+                    out += raw[at++];
+                    continue;
+                }
+                std::size_t end = at;
+                while (end < raw.size() && !std::isspace(static_cast<unsigned char>(raw[end]))) ++end;
+                std::string token = raw.substr(at, end - at);
+                auto equals       = token.find('=');
+                if (equals != std::string::npos && equals > 0) {
+                    auto value = values.find(token.substr(0, equals));
+                    if (value != values.end()) {
+                        token = token.substr(0, equals + 1) + value->second;
+                        ++seen[value->first];
+                    }
+                }
+                out += token;
+                at = end;
+            }
+            raw = out;
+        }
+        result += raw;
+    }
+    for (const auto& [name, value] : values)
+        if (seen[name] != 1) throw Error(fmt::format("{}: the .param lines hold {}= {} times, not once", where, name, seen[name]));
     return result;
 }
 

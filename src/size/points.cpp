@@ -59,6 +59,24 @@ Defaults point_defaults(const SizeSpec& spec, const Point& point) {
     return defaults;
 }
 
+Defaults bench_values(const SizeSpec& spec, const Point& point) {
+    if (point.size() != spec.params.size()) throw Error("a point must give one grid index per param");
+    Defaults values;
+    for (std::size_t i = 0; i < spec.params.size(); ++i) {
+        const Param& param = spec.params[i];
+        auto at            = static_cast<std::size_t>(point[i]);
+        for (const auto& use : param.bench) {
+            values[use.bench][use.param] = param.values.at(at);
+            if (!use.fingers.empty()) {
+                if (param.fingers.empty())
+                    throw Error(fmt::format("{} gives {} a finger count, but the param counts no fingers", param.name, use.bench));
+                values[use.bench][use.fingers] = std::to_string(param.counts.at(at));
+            }
+        }
+    }
+    return values;
+}
+
 std::string point_text(const SizeSpec& spec, const Point& point) {
     std::vector<std::string> parts;
     for (std::size_t i = 0; i < spec.params.size(); ++i) {

@@ -89,11 +89,19 @@ struct Also {
     std::string fingers;  // finger default of CELL set with PARAM, or empty
 };
 
+// A .param of a bench deck that follows a size, e.g. the tail copy of buf_dc
+struct BenchParam {
+    std::string bench;
+    std::string param;
+    std::string fingers;  // the bench's finger count param, or empty
+};
+
 struct Param {
     std::string name;
     std::vector<std::string> values;  // ascending
     std::string fingers;
     std::vector<Also> also;
+    std::vector<BenchParam> bench;
     std::vector<int> counts;  // finger count of each value, when fingers is set
 };
 
@@ -118,6 +126,8 @@ struct SizeSpec {
     int runs       = 0;
     int samples    = 0;
     long long seed = 0;
+    long long confirm_seed = 0;          // a second seed set for the pick's sampled targets, 0 for none
+    std::map<std::string, std::string> first;  // [size.first]: inputs of the first point
     std::vector<std::string> objective;  // "area" or BENCH.FIGURE
     std::map<std::string, double> quantum;
     std::vector<std::string> write;
@@ -136,6 +146,9 @@ using Point    = std::vector<int>;                                      // grid 
 using Defaults = std::map<std::string, std::map<std::string, std::string>>;  // cell -> param -> value
 
 Defaults point_defaults(const SizeSpec& spec, const Point& point);
+
+// Bench -> .param -> value of the params that benches follow
+Defaults bench_values(const SizeSpec& spec, const Point& point);
 std::string point_text(const SizeSpec& spec, const Point& point);
 
 // The grid point nearest to VALUES (param -> SPICE text), lower value on a tie.
@@ -208,6 +221,10 @@ extern const char* const kGeneratedPrefix;
 std::string rewrite_defaults(const std::string& text, const std::map<std::string, std::string>& values,
                              const std::string& line, const std::string& where);
 
+// TEXT with VALUES in the NAME=VALUE tokens of its .param lines; each name must be found once.
+std::string rewrite_params(const std::string& text, const std::map<std::string, std::string>& values,
+                           const std::string& where);
+
 // ---------------------------------------------------------------------------
 // Judging and order
 // ---------------------------------------------------------------------------
@@ -277,6 +294,8 @@ SearchResult coordinate_search(const SizeSpec& spec, const Point& start, Evaluat
 // ---------------------------------------------------------------------------
 struct FirstPointInputs {
     std::string cell;
+    std::string schematic;  // path of cells/CELL.sp
+    std::string models;     // the kit's ngspice model folder
     std::vector<Corner> corners;
     std::function<std::string(const Corner&)> header;                               // models, .temp and vdd
     std::function<std::string(const std::string& name, const std::string& deck)> run;  // log; counts as a run

@@ -101,9 +101,10 @@ Device tail_copy_of_bench() {
         for (std::string word; words_in >> word;) words.push_back(word);
         if (!words.empty() && lower(words[0]) == "xcopy") found.push_back(words);
         if (words.empty() || lower(words[0]) != ".param") continue;
-        for (std::size_t i = 1; i + 2 < words.size(); i += 3) {
-            if (words[i + 1] != "=") throw Error(fmt::format("{}: cannot read '{}'", path, line));
-            params[lower(words[i])] = words[i + 2];
+        for (std::size_t i = 1; i < words.size(); ++i) {
+            auto equals = words[i].find('=');
+            if (equals == std::string::npos || equals == 0) throw Error(fmt::format("{}: cannot read '{}'", path, line));
+            params[lower(words[i].substr(0, equals))] = words[i].substr(equals + 1);
         }
     }
     if (found.size() != 1) throw Error(fmt::format("{} has {} lines of xcopy, not one", path, found.size()));

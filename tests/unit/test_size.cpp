@@ -377,9 +377,10 @@ TEST_CASE("the rewrite changes only the defaults and keeps one generated line") 
     CHECK_THROWS_WITH(rewrite_defaults(original.substr(original.find('\n') + 1), {{"wres", "2u"}}, line, "efs_sz_rc.sp"),
                       ContainsSubstring("title comment"));
 
-    // continuation lines of the bias cell, read from the project without writing it
-    std::string bias = slurp(std::string(EFSTEER_SOURCE_DIR) + "/cells/efs_bias.sp");
-    std::string sized = rewrite_defaults(bias, {{"wpair", "3u"}, {"ngpair", "6"}}, line, "efs_bias.sp");
+    // defaults on continuation lines, spacing kept
+    std::string bias = "* efs_sz_bias: continuation lines\n.subckt efs_sz_bias A Z\n+ wt=16u  lt=1u\n"
+                       "+ wpair=4u  lpair=0.13u ngpair=8\nXN1 Z A 0 0 sg13_lv_nmos w={wpair} l={lpair} ng={ngpair}\n.ends\n";
+    std::string sized = rewrite_defaults(bias, {{"wpair", "3u"}, {"ngpair", "6"}}, line, "efs_sz_bias.sp");
     std::string wanted = bias;
     wanted.replace(wanted.find("wpair=4u  lpair=0.13u ngpair=8"), 30, "wpair=3u  lpair=0.13u ngpair=6");
     wanted.insert(wanted.find('\n') + 1, line + "\n");
@@ -410,6 +411,11 @@ TEST_CASE("a recovered singular-matrix warning keeps a run, an error voids it") 
     CHECK_NOTHROW(check_run_log("Warning: singular matrix:  check node n.x1#i2\n" + end, "log"));
     CHECK_THROWS_AS(check_run_log("Error: unknown subckt\n" + end, "log"), characterisation::Error);
     CHECK_THROWS_AS(check_run_log("Warning: singular matrix:  check node x\n", "log"), characterisation::Error);
+
+    // gmin stepping prints the warning after its own text on one line; the text before it is still read
+    CHECK_NOTHROW(check_run_log(" Reference value :  0.00000e+00Warning: singular matrix:  check node iref\n" + end, "log"));
+    CHECK_THROWS_AS(check_run_log("Error: no such vector vx Warning: singular matrix:  check node iref\n" + end, "log"),
+                    characterisation::Error);
 }
 
 TEST_CASE("the first point snaps to the nearest grid value, the lower on a tie") {
@@ -593,4 +599,80 @@ TEST_CASE("a missing PDK_ROOT or model file fails") {
 
     if (saved.empty()) unsetenv("PDK_ROOT");
     else setenv("PDK_ROOT", saved.c_str(), 1);
+}
+
+// ---------------------------------------------------------------------------
+// Bench params, added at keys, the first point's table, the second seed set
+// ---------------------------------------------------------------------------
+TEST_CASE("a bench param follows its size into that bench's decks and is written back") {
+    std::string root = scratch("benchparam");
+    describe(root, kTable + R"(
+[[size.param]]
+name    = "wn"
+values  = ["0.7u", "2u"]
+fingers = "ngn"
+bench   = ["sz_dc:copy_w:copy_ng"]
+)" + resistance_target(20));
+    Options options = case_options(root);
+    options.write   = true;
+    Outcome outcome = size_cell(options);
+    const Evaluation& pick = outcome.search.tried[outcome.search.best];
+    CHECK(point_text(outcome.spec, pick.point) == "wn=0.7u ngn=2");
+
+    // the candidate's deck carries the followed values after the bench's own line
+    std::string deck = slurp(root + "/out/efs_sz_rc/cand_001/sz_dc_tt_1p20V_25C/run.sp");
+    auto own         = deck.find(".param copy_w=1u copy_ng=2");
+    auto width       = deck.find(".param copy_w=0.7u\n");
+    auto count       = deck.find(".param copy_ng=2\n");
+    REQUIRE(own != std::string::npos);
+    REQUIRE(width != std::string::npos);
+    REQUIRE(count != std::string::npos);
+    CHECK(own < width);
+    CHECK(own < count);
+
+    // written back into the bench, the rest of the file kept
+    std::string bench = slurp(root + "/" + kCaseRoot + "/benches/sz_dc.sp");
+    std::string expected = slurp(kCases + "/benches/sz_dc.sp");
+    expected.replace(expected.find("copy_w=1u copy_ng=2"), 19, "copy_w=0.7u copy_ng=2");
+    CHECK(bench == expected);
+}
+
+TEST_CASE("a garbled bench entry, an unknown bench and a finger count without fingers are refused") {
+    std::string root = scratch("benchgarbled");
+    auto with = [&](const std::string& entry, const std::string& fingers) {
+        return kTable + "\n[[size.param]]\nname = \"wn\"\nvalues = [\"1u\", \"2u\"]\n" + fingers + "bench = [\"" + entry + "\"]\n" +
+               resistance_target(20);
+    };
+    CHECK_NOTHROW(read_case(root, with("sz_dc:copy_w:copy_ng", "fingers = \"ngn\"\n")));
+    CHECK_THROWS_WITH(read_case(root, with("sz_dc", "fingers = \"ngn\"\n")), ContainsSubstring("is not BENCH:PARAM"));
+    CHECK_THROWS_WITH(read_case(root, with("sz_dc::copy_ng", "fingers = \"ngn\"\n")), ContainsSubstring("is not BENCH:PARAM"));
+    CHECK_THROWS_WITH(read_case(root, with("sz_dc:copy_w:", "fingers = \"ngn\"\n")), ContainsSubstring("is not BENCH:PARAM"));
+    CHECK_THROWS_WITH(read_case(root, with("sz_ac:copy_w", "fingers = \"ngn\"\n")), ContainsSubstring("sz_ac has no [[bench]] entry"));
+}
+
+TEST_CASE("a bench .param is rewritten once, and a missing or repeated name fails") {
+    std::string text = "* deck\n.param a=1  b=2\nr1 x 0 {a}\n.param c=3\n";
+    CHECK(rewrite_params(text, {{"b", "5"}, {"c", "7u"}}, "deck") == "* deck\n.param a=1  b=5\nr1 x 0 {a}\n.param c=7u\n");
+    CHECK_THROWS_WITH(rewrite_params(text, {{"d", "1"}}, "deck"), ContainsSubstring("d= 0 times"));
+    CHECK_THROWS_WITH(rewrite_params(text + ".param a=4\n", {{"a", "1"}}, "deck"), ContainsSubstring("a= 2 times"));
+    CHECK(rewrite_params("r1 x 0 a=1\n", {}, "deck") == "r1 x 0 a=1\n");
+}
+
+TEST_CASE("a row target may add at keys, never one the row sets") {
+    std::string root = scratch("rowat");
+    SizeSpec spec    = read_case(root, kHead + "[[size.target]]\nrow = \"rc_load\"\nat = {temp = [-40, 125]}\n");
+    CHECK(target_runs(spec.targets[0]).size() == 8);  // two corners, two loads, two temperatures
+    CHECK_THROWS_WITH(read_case(root, kHead + "[[size.target]]\nrow = \"rc_load\"\nat = {iload = [\"1u\"]}\n"),
+                      ContainsSubstring("sets iload, which row rc_load sets already"));
+}
+
+TEST_CASE("the first point's table takes text only, and a second seed set must differ") {
+    std::string root = scratch("first");
+    std::string table = kTable;
+    SizeSpec spec     = read_case(root, table + "\n[size.first]\ncurrent = \"50u\"\n" + kParam + resistance_target(20));
+    CHECK(spec.first.at("current") == "50u");
+    CHECK_THROWS_WITH(read_case(root, table + "\n[size.first]\ncurrent = 50\n" + kParam + resistance_target(20)),
+                      ContainsSubstring("size.first.current must be a non-empty string"));
+    table.replace(table.find("seed      = 7"), 13, "seed = 7\nconfirm_seed = 7");
+    CHECK_THROWS_WITH(read_case(root, table + kParam + resistance_target(20)), ContainsSubstring("confirm_seed must differ from seed"));
 }

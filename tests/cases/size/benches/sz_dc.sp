@@ -3,6 +3,7 @@ sz_dc
 * sz_dc.sp  efs_sz_rc resistance and divider ratio
 * ------------------------------------------------------------------
 .param iload = 0
+.param copy_w=1u copy_ng=2
 
 va     A     0     {vdd}
 vd     VDD   0     {vdd}

@@ -3,9 +3,9 @@
 efsteer is a C++17 tool and cell kit for MOS current-mode logic (MCML) on IHP
 SG13G2. It places, routes and characterises current-steering cells that
 sg13g2_stdcell lacks, for the serialiser front end of an optical link. Every
-cell is drawn from a hand-written sized schematic (`cells/CELL.sp`) and a cell
-description (`cells/CELL.toml`), rebuilt from source in CI and judged by
-`signoff`.
+cell is drawn from a hand-written schematic (`cells/CELL.sp`), whose size
+defaults `efsteer size` writes, and a cell description (`cells/CELL.toml`),
+rebuilt from source in CI and judged by `signoff`.
 
 The cells of this release are listed below.
 
@@ -39,7 +39,13 @@ was just built):
     make test
 
 `make update-views` copies the rebuilt CDL, LEF, Liberty and Verilog over the
-committed views after a change of source. `.ci/run` installs the Debian
+committed views after a change of source.
+
+`build/efsteer size CELL --write` re-sizes a cell at design time: it searches
+the grid of the `[size]` table of `cells/CELL.toml` with ngspice runs of the
+benches, writes the size defaults of the schematics it names and the report
+`doc/sizing/CELL.txt`, and fails when no point meets every target
+(doc/sizing.rst). It is not part of `make` or `make test`. `.ci/run` installs the Debian
 packages with the same script (`scripts/packages.sh`), runs `make test` and
 prints `signoff/pending`.
 
@@ -66,7 +72,7 @@ serves in their place.
 
 | Folder | Contents |
 |---|---|
-| src/ | C++ sources, one folder per step: rules, device, place, route, views, characterise |
+| src/ | C++ sources, one folder per step: rules, device, place, route, views, characterise, size |
 | cells/ | schematics (CELL.sp) and cell descriptions (CELL.toml) |
 | cdl/, lef/, lib/, verilog/ | committed views, generated |
 | benches/ | ngspice benches run by signoff |
