@@ -1,18 +1,16 @@
 * efs_bias: replica bias, VBN and VRFP from IREF
 .subckt efs_bias IREF VBN VRFP VDD VSS
-+ wt=16u    lt=1u       ngt=20
-+ wlow=4u   lpair=0.13u nglow=8
++ wt=20u    lt=1u       ngt=25
++ wlow=6u   lpair=0.13u nglow=12
 + wpair=3u  ngpair=6
-+ wload=1.5u lload=0.5u ngload=2
-+ wfix=1.3u lfix=1u    ngfix=2
++ wload=2u lload=0.5u ngload=4
++ wfix=1u lfix=1u    ngfix=2
 + wres=1u   lres=2.7u   wfeed=0.5u lfeed=2u
-+ wot=1u    lot=0.5u    ngot=2
-+ win=4u    lin=1u      ngin=8
-+ wpd=2u    lpd=1u      ngpd=4
-+ wpo=1u    ngpo=2
-+ wnd=2u    lnd=1u      ngnd=4
-+ wno=1u    ngno=2
-+ wcp=8u    lcp=4u      ngcp=10
++ wot=2u    lot=0.5u    ngot=4
++ win=6u    lin=1u      ngin=12
++ wpd=2u    lpd=0.5u      ngpd=4
++ wnd=4u    lnd=2u      ngnd=5
++ wcp=24u    lcp=4u      ngcp=30
 + wcn=4u    lcn=2u      ngcn=5
 
 * Mirror
@@ -42,9 +40,9 @@ XNI2 inp  rep  com  VSS  sg13_lv_nmos w={win}   l={lin}   ng={ngin}
 XPD1 inn  inn  VDD  VDD  sg13_lv_pmos w={wpd}   l={lpd}   ng={ngpd}
 XPD2 inp  inp  VDD  VDD  sg13_lv_pmos w={wpd}   l={lpd}   ng={ngpd}
 XPO1 sink inn  VDD  VDD  sg13_lv_pmos w={wpd}   l={lpd}   ng={ngpd}
-XPO2 VRFP inp  VDD  VDD  sg13_lv_pmos w={wpo}   l={lpd}   ng={ngpo}
+XPO2 VRFP inp  VDD  VDD  sg13_lv_pmos w={wpd}   l={lpd}   ng={ngpd}
 XND  sink sink VSS  VSS  sg13_lv_nmos w={wnd}   l={lnd}   ng={ngnd}
-XNO  VRFP sink VSS  VSS  sg13_lv_nmos w={wno}   l={lnd}   ng={ngno}
+XNO  VRFP sink VSS  VSS  sg13_lv_nmos w={wnd}   l={lnd}   ng={ngnd}
 
 * Decoupling
 XCP  VDD  VRFP VDD  VDD  sg13_lv_pmos w={wcp}   l={lcp}   ng={ngcp}

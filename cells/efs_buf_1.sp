@@ -1,5 +1,5 @@
 * efs_buf_1: MCML buffer with an always-on lower device
-.subckt efs_buf_1 A AN Z ZN VBN VRFP VDD VSS wt=16u lt=1u ngt=20 wlow=4u nglow=8 wpair=3u lpair=0.13u ngpair=6 wload=1.5u lload=0.5u ngload=2 wfix=1.3u lfix=1u ngfix=2
+.subckt efs_buf_1 A AN Z ZN VBN VRFP VDD VSS wt=20u lt=1u ngt=25 wlow=6u nglow=12 wpair=3u lpair=0.13u ngpair=6 wload=2u lload=0.5u ngload=4 wfix=1u lfix=1u ngfix=2
 XNS tail VBN  VSS  VSS sg13_lv_nmos w={wt} l={lt} ng={ngt}
 XN0 mid  VDD  tail VSS sg13_lv_nmos w={wlow} l={lpair} ng={nglow}
 XN1 ZN   A    mid  VSS sg13_lv_nmos w={wpair} l={lpair} ng={ngpair}

@@ -20,6 +20,8 @@ void add_size_command(CLI::App& app) {
     command->add_option("--runs", options.runs, "count limit of ngspice runs, below the description's");
     command->add_flag("--write", options.write, "rewrite the .subckt defaults of the cells written");
     command->add_flag_callback("--no-wire", [] { options.wire = false; }, "use no wiring allowance");
+    command->add_flag("--resume", options.resume, "start from the size defaults of the schematic instead of the first point");
+    command->add_flag("--write-best", options.write_best, "with --write, write the best point even when it misses a target; the step still fails");
     command->callback([] { sizing::size_cell(options); });
 }
 

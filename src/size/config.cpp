@@ -564,16 +564,22 @@ SizeSpec read_size_spec(const std::string& cells_dir, const std::string& cell, c
 
     // objective
     auto objective = reader.texts(*size, "objective");
-    if (!objective || objective->empty()) reader.refuse("objective", "must list area or BENCH.FIGURE entries");
+    if (!objective || objective->empty()) reader.refuse("objective", "must list area, area:CELL or BENCH.FIGURE entries");
     spec.objective = *objective;
     for (const auto& entry : spec.objective) {
         if (entry == "area") continue;
+        if (entry.rfind("area:", 0) == 0) {
+            std::string owner = entry.substr(5);
+            if (owner != cell && std::find(spec.write.begin(), spec.write.end(), owner) == spec.write.end())
+                reader.refuse("objective", fmt::format("entry {} names a cell that the search does not write", entry));
+            continue;
+        }
         auto dot   = entry.find('.');
         bool found = dot != std::string::npos && std::any_of(spec.targets.begin(), spec.targets.end(), [&](const Target& target) {
                          return target.bench == entry.substr(0, dot);
                      });
         if (!found || dot + 1 == entry.size())
-            reader.refuse("objective", fmt::format("entry {} is neither area nor the figure of a bench that a target runs", entry));
+            reader.refuse("objective", fmt::format("entry {} is neither area, area:CELL nor the figure of a bench that a target runs", entry));
     }
     if (size->contains("quantum")) {
         const auto* quantum = (*size)["quantum"].as_table();

@@ -147,8 +147,8 @@ public:
         // objectives, a figure at its greatest over the runs of its bench
         if (evaluation.passed)
             for (const auto& entry : spec.objective) {
-                if (entry == "area") {
-                    evaluation.objectives.push_back(area(point));
+                if (entry == "area" || entry.rfind("area:", 0) == 0) {
+                    evaluation.objectives.push_back(area(point, entry == "area" ? spec.cell : entry.substr(5)));
                     continue;
                 }
                 std::string bench = entry.substr(0, entry.find('.'));
@@ -274,12 +274,14 @@ private:
         for (std::size_t i = 0; i < pending.size(); ++i) cache_[pending[i].second] = done[i].figures;
     }
 
-    // Cell area from the generator's placement, in um2
-    double area(const Point& point) {
+    // Area of CELL from the generator's placement, in um2
+    double area(const Point& point, const std::string& cell) {
         const SizeSpec& spec = context_.spec;
         Defaults defaults    = point_defaults(spec, point);
-        Schematic schematic  = schematic_of(context_.cells_dir, spec.cell, defaults[spec.cell]);
-        std::string geometry;
+        Schematic schematic  = schematic_of(context_.cells_dir, cell, defaults[cell]);
+        if (!descriptions_.count(cell)) descriptions_[cell] = read_cell_spec(fmt::format("{}/{}.toml", context_.cells_dir, cell));
+        const CellSpec& description = descriptions_.at(cell);
+        std::string geometry = cell + "\n";
         for (const auto& element : schematic.elements) {
             geometry += element.name + " " + element.model;
             for (const auto& [key, value] : element.params) geometry += fmt::format(" {}={}", key, spice_number(value));
@@ -288,14 +290,14 @@ private:
         auto known = areas_.find(geometry);
         if (known != areas_.end()) return known->second;
         try {
-            auto units = cell_units(schematic, context_.description, context_.rules, context_.frame);
-            Placement placement = place(spec.cell, units, context_.description.pairs, context_.rules, context_.frame,
-                                        PlaceOptions{}, context_.description.orders);
+            auto units = cell_units(schematic, description, context_.rules, context_.frame);
+            Placement placement = place(cell, units, description.pairs, context_.rules, context_.frame, PlaceOptions{},
+                                        description.orders);
             double um2 = to_um(placement.width) * to_um(context_.frame.height);
             areas_[geometry] = um2;
             return um2;
         } catch (const std::exception& error) {
-            throw Error(fmt::format("placement of {} at {} failed: {}", spec.cell, point_text(spec, point), error.what()));
+            throw Error(fmt::format("placement of {} at {} failed: {}", cell, point_text(spec, point), error.what()));
         }
     }
 
@@ -303,7 +305,8 @@ private:
     Point last_point_;
     Plan last_plan_;
     std::map<std::string, std::map<std::string, double>> cache_;  // deck text -> figures
-    std::map<std::string, double> areas_;                         // device geometry -> um2
+    std::map<std::string, double> areas_;                         // cell and device geometry -> um2
+    std::map<std::string, CellSpec> descriptions_;
     int count_   = 0;
     int used_    = 0;
     double core_ = 0;
@@ -331,7 +334,10 @@ std::string unmet_message(const SizeSpec& spec, const Evaluation& best) {
 Outcome size_cell(const Options& options) {
     auto print = [&](const std::string& line) {
         if (options.print) options.print(line);
-        else fmt::print("{}\n", line);
+        else {
+            fmt::print("{}\n", line);
+            std::fflush(stdout);
+        }
     };
     if (options.cell.empty()) throw Error("name the cell to size");
 
@@ -393,7 +399,7 @@ Outcome size_cell(const Options& options) {
         if (std::find(wanted.begin(), wanted.end(), target.figure) == wanted.end()) wanted.push_back(target.figure);
     }
     for (const auto& entry : spec.objective) {
-        if (entry == "area") continue;
+        if (entry == "area" || entry.rfind("area:", 0) == 0) continue;
         auto& wanted = context.wanted[entry.substr(0, entry.find('.'))];
         std::string figure = entry.substr(entry.find('.') + 1);
         if (std::find(wanted.begin(), wanted.end(), figure) == wanted.end()) wanted.push_back(figure);
@@ -422,8 +428,13 @@ Outcome size_cell(const Options& options) {
     inputs.header  = [&](const Corner& corner) { return corner_header(context.models, corner, RunKey{}, spec.seed); };
     inputs.run     = [&](const std::string& name, const std::string& deck) { return engine.run_single(name, deck); };
     if (!schematics.count(spec.cell)) schematics[spec.cell] = schematic_of(context.cells_dir, spec.cell, {});
-    Point start = snap(spec, first_point(spec, schematics[spec.cell], inputs));
-    print(fmt::format("first point: {}", point_text(spec, start)));
+    std::map<std::string, std::string> begin;
+    if (options.resume)
+        for (const auto& param : spec.params) begin[param.name] = schematics[spec.cell].defaults.at(param.name);
+    else
+        begin = first_point(spec, schematics[spec.cell], inputs);
+    Point start = snap(spec, begin);
+    print(fmt::format("{}: {}", options.resume ? "start from the schematic" : "first point", point_text(spec, start)));
 
     // search
     Outcome outcome;
@@ -450,7 +461,30 @@ Outcome size_cell(const Options& options) {
     spill(fmt::format("{}/{}.txt", under(options.root, options.reports), spec.cell), outcome.report);
     spill(fmt::format("{}/report.txt", context.folder), outcome.report);
 
-    if (!met) throw Unmet(unmet_message(spec, pick));
+    // schematics and benches, with a generated line that says what the point missed
+    auto write_point = [&](const std::string& line) {
+        for (const auto& cell : spec.write) {
+            std::string path = fmt::format("{}/{}.sp", context.cells_dir, cell);
+            spill(path, rewrite_defaults(slurp(path, "schematic"), outcome.chosen.at(cell), line, path));
+            print(fmt::format("wrote {}", path));
+        }
+        for (const auto& [bench, values] : bench_values(spec, pick.point)) {
+            std::string path = under(options.root, context.config.benches.at(bench));
+            spill(path, rewrite_params(slurp(path, "bench deck"), values, path));
+            print(fmt::format("wrote {}", path));
+        }
+    };
+
+    if (!met) {
+        if (options.write && options.write_best) {
+            std::vector<std::string> missed;
+            for (std::size_t i = 0; i < spec.targets.size(); ++i)
+                if (!pick.targets[i].passed) missed.push_back(spec.targets[i].name);
+            write_point(fmt::format("{}{} at commit {}, its best point, which misses {}; the circuit below is hand-written.",
+                                    kGeneratedPrefix, spec.cell, commit, fmt::join(missed, ", ")));
+        }
+        throw Unmet(unmet_message(spec, pick));
+    }
     print(fmt::format("pick: cand {:03}  {}", pick.number, point_text(spec, pick.point)));
 
     // the pick once more on a second seed set, for the report
@@ -476,19 +510,8 @@ Outcome size_cell(const Options& options) {
     }
 
     // schematics
-    if (options.write) {
-        std::string line = fmt::format("{}{} at commit {}; the circuit below is hand-written.", kGeneratedPrefix, spec.cell, commit);
-        for (const auto& cell : spec.write) {
-            std::string path = fmt::format("{}/{}.sp", context.cells_dir, cell);
-            spill(path, rewrite_defaults(slurp(path, "schematic"), outcome.chosen.at(cell), line, path));
-            print(fmt::format("wrote {}", path));
-        }
-        for (const auto& [bench, values] : bench_values(spec, pick.point)) {
-            std::string path = under(options.root, context.config.benches.at(bench));
-            spill(path, rewrite_params(slurp(path, "bench deck"), values, path));
-            print(fmt::format("wrote {}", path));
-        }
-    }
+    if (options.write)
+        write_point(fmt::format("{}{} at commit {}; the circuit below is hand-written.", kGeneratedPrefix, spec.cell, commit));
     return outcome;
 }
 

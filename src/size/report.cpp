@@ -36,7 +36,7 @@ std::string objective_text(const SizeSpec& spec, const Evaluation& evaluation) {
     std::vector<std::string> parts;
     for (std::size_t i = 0; i < spec.objective.size() && i < evaluation.objectives.size(); ++i)
         parts.push_back(fmt::format("{} {}{}", spec.objective[i], number(evaluation.objectives[i]),
-                                    spec.objective[i] == "area" ? " um2" : ""));
+                                    spec.objective[i].rfind("area", 0) == 0 ? " um2" : ""));
     return fmt::format("{}", fmt::join(parts, ", "));
 }
 

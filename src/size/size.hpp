@@ -320,6 +320,8 @@ struct Options {
     int runs              = 0;  // 0: the description's count; may only lower it
     bool write            = false;
     bool wire             = true;
+    bool resume           = false;  // start from the schematic's defaults, not the first point
+    bool write_best       = false;  // with write: write the best point even when it misses a target
     std::function<void(const std::string&)> print;  // progress lines
 };
 

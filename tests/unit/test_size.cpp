@@ -14,6 +14,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <fmt/format.h>
+#include <toml++/toml.hpp>
 
 #include "size/size.hpp"
 
@@ -675,4 +676,92 @@ TEST_CASE("the first point's table takes text only, and a second seed set must d
                       ContainsSubstring("size.first.current must be a non-empty string"));
     table.replace(table.find("seed      = 7"), 13, "seed = 7\nconfirm_seed = 7");
     CHECK_THROWS_WITH(read_case(root, table + kParam + resistance_target(20)), ContainsSubstring("confirm_seed must differ from seed"));
+}
+
+TEST_CASE("an area objective may name a written cell, never another") {
+    std::string root  = scratch("areacell");
+    std::string table = kTable;
+    table.replace(table.find("objective = [\"area\"]"), 20, "objective = [\"area:efs_sz_rc\"]");
+    CHECK_NOTHROW(read_case(root, table + kParam + resistance_target(20)));
+    table.replace(table.find("area:efs_sz_rc"), 14, "area:efs_buf_1");
+    CHECK_THROWS_WITH(read_case(root, table + kParam + resistance_target(20)),
+                      ContainsSubstring("area:efs_buf_1 names a cell that the search does not write"));
+}
+
+// ---------------------------------------------------------------------------
+// Project: the half cell that efs_bias copies
+// ---------------------------------------------------------------------------
+TEST_CASE("every size that the bias cell's search shares with efs_buf_1 has one value in both schematics") {
+    const std::string cells = std::string(EFSTEER_SOURCE_DIR) + "/cells";
+    Schematic bias   = read_schematic(cells + "/efs_bias.sp");
+    Schematic buffer = read_schematic(cells + "/efs_buf_1.sp");
+    toml::table table = toml::parse_file(cells + "/efs_bias.toml");
+    const auto* params = table["size"]["param"].as_array();
+    REQUIRE(params != nullptr);
+    int shared = 0;
+    for (const auto& node : *params) {
+        const auto& param = *node.as_table();
+        std::string name  = param["name"].value_or(std::string());
+        std::string count = param["fingers"].value_or(std::string());
+        const auto* also  = param["also"].as_array();
+        if (!also) continue;
+        for (const auto& entry : *also) {
+            std::string text = entry.value_or(std::string());
+            REQUIRE(text.rfind("efs_buf_1:", 0) == 0);
+            std::string other = text.substr(10);
+            INFO(name << " against efs_buf_1:" << other);
+            CHECK(spice_number(bias.defaults.at(name)) == spice_number(buffer.defaults.at(other)));
+            if (!count.empty()) CHECK(bias.defaults.at(count) == buffer.defaults.at(count));
+            ++shared;
+        }
+    }
+    CHECK(shared >= 8);
+
+    // lengths that both take from one default outside the search
+    CHECK(spice_number(bias.defaults.at("lpair")) == spice_number(buffer.defaults.at("lpair")));
+}
+
+TEST_CASE("a bench whose target is missed stops the candidate before the next bench runs") {
+    std::string root = scratch("stages");
+    // the first bench's target is missed by every point, so the second bench never runs
+    describe(root, kHead + resistance_target(0.5) +
+                       "[[size.target]]\nname = \"quarter\"\nfigure = \"sz_const.quarter_v\"\nmin = 0.29\nmax = 0.31\ncorners = [\"tt_1p20V_25C\"]\n");
+    Options options = case_options(root);
+    CHECK_THROWS_AS(size_cell(options), Unmet);
+    CHECK(fs::exists(root + "/out/efs_sz_rc/cand_001/sz_dc_tt_1p20V_25C"));
+    CHECK_FALSE(fs::exists(root + "/out/efs_sz_rc/cand_001/sz_const_tt_1p20V_25C"));
+
+    // in the other order the constant bench runs first and passes, and the divider's bench follows
+    std::string other = scratch("stages2");
+    describe(other, kHead + "[[size.target]]\nname = \"quarter\"\nfigure = \"sz_const.quarter_v\"\nmin = 0.29\nmax = 0.31\ncorners = [\"tt_1p20V_25C\"]\n" +
+                        resistance_target(0.5));
+    CHECK_THROWS_AS(size_cell(case_options(other)), Unmet);
+    CHECK(fs::exists(other + "/out/efs_sz_rc/cand_001/sz_const_tt_1p20V_25C"));
+    CHECK(fs::exists(other + "/out/efs_sz_rc/cand_001/sz_dc_tt_1p20V_25C"));
+}
+
+TEST_CASE("a resumed search starts from the schematic's defaults, snapped to the grid") {
+    std::string root = scratch("resume");
+    describe(root, kTable + "\n[[size.param]]\nname = \"wres\"\nvalues = [\"0.5u\", \"2u\", \"4u\"]\n" + resistance_target(20));
+    Options options = case_options(root);
+    Outcome middle  = size_cell(options);
+    CHECK(point_text(middle.spec, middle.search.tried[0].point) == "wres=2u");
+    options.resume  = true;
+    Outcome resumed = size_cell(options);
+    CHECK(point_text(resumed.spec, resumed.search.tried[0].point) == "wres=0.5u");  // the schematic's 1u, nearer 0.5u
+}
+
+TEST_CASE("a failed search writes its best point only when asked, names the misses, and still fails") {
+    std::string root = scratch("best");
+    describe(root, kHead + resistance_target(0.5));
+    Options options    = case_options(root);
+    options.write      = true;
+    options.write_best = true;
+    std::string before = slurp(schematic(root));
+    CHECK_THROWS_AS(size_cell(options), Unmet);
+    std::string after = slurp(schematic(root));
+    CHECK(after != before);
+    CHECK(occurrences(after, kGeneratedPrefix) == 1);
+    CHECK_THAT(after, ContainsSubstring("its best point, which misses r_max;"));
+    CHECK_THAT(after, ContainsSubstring("wres=4u"));
 }
