@@ -35,7 +35,7 @@ izn    ZN    0     0
 * this copy of XNS, which follows the tail gate and drain voltages.
 * Its size must follow XNS in cells/efs_buf_1.sp. efsteer size writes the
 * parameters below with the tail's size.
-.param copy_w=16u copy_l=1u copy_ng=20
+.param copy_w=20u copy_l=1u copy_ng=25
 ecd    CD    0     xdut.tail  0  1
 ecg    CG    0     VBN        0  1
 xcopy  CD    CG    0     0     sg13_lv_nmos  w={copy_w}  l={copy_l}  ng={copy_ng}  mm_ok=0

@@ -477,11 +477,14 @@ Outcome size_cell(const Options& options) {
 
     if (!met) {
         if (options.write && options.write_best) {
-            std::vector<std::string> missed;
-            for (std::size_t i = 0; i < spec.targets.size(); ++i)
-                if (!pick.targets[i].passed) missed.push_back(spec.targets[i].name);
-            write_point(fmt::format("{}{} at commit {}, its best point, which misses {}; the circuit below is hand-written.",
-                                    kGeneratedPrefix, spec.cell, commit, fmt::join(missed, ", ")));
+            std::vector<std::string> missed, unrun;
+            for (std::size_t i = 0; i < spec.targets.size(); ++i) {
+                if (!pick.targets[i].evaluated) unrun.push_back(spec.targets[i].name);
+                else if (!pick.targets[i].passed) missed.push_back(spec.targets[i].name);
+            }
+            std::string left = unrun.empty() ? "" : fmt::format(" and leaves {} unrun", fmt::join(unrun, ", "));
+            write_point(fmt::format("{}{} at commit {}, its best point, which misses {}{}; the circuit below is hand-written.",
+                                    kGeneratedPrefix, spec.cell, commit, fmt::join(missed, ", "), left));
         }
         throw Unmet(unmet_message(spec, pick));
     }
