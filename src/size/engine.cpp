@@ -454,6 +454,7 @@ Outcome size_cell(const Options& options) {
     report.wiring       = context.wiring;
     report.wire         = options.wire;
     report.met          = met;
+    report.best_written = !met && options.write && options.write_best;
     report.limit        = limit;
     report.core_seconds = outcome.core_seconds;
     report.commit       = commit;

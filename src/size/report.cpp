@@ -65,7 +65,8 @@ std::string report_text(const ReportInputs& inputs) {
 
     // chosen point
     text += inputs.met ? "Chosen point, which meets every target:\n"
-                       : "No evaluated point meets every target. The best point, which is not written:\n";
+                       : inputs.best_written ? "No evaluated point meets every target. The best point, written with --write-best:\n"
+                                             : "No evaluated point meets every target. The best point, which is not written:\n";
     std::vector<std::vector<std::string>> rows = {{"cell", "default", "value"}};
     for (const auto& [cell, values] : point_defaults(spec, pick.point))
         for (const auto& [name, value] : values) rows.push_back({cell, name, value});

@@ -331,6 +331,7 @@ struct ReportInputs {
     std::map<std::string, CellWiring> wiring;
     bool wire           = true;
     bool met            = false;
+    bool best_written   = false;  // a missed point written with --write-best
     int limit           = 0;
     double core_seconds = 0;
     std::string commit;

@@ -764,4 +764,5 @@ TEST_CASE("a failed search writes its best point only when asked, names the miss
     CHECK(occurrences(after, kGeneratedPrefix) == 1);
     CHECK_THAT(after, ContainsSubstring("its best point, which misses r_max;"));
     CHECK_THAT(after, ContainsSubstring("wres=4u"));
+    CHECK_THAT(slurp(root + "/reports/efs_sz_rc.txt"), ContainsSubstring("The best point, written with --write-best:"));
 }
