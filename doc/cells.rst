@@ -45,10 +45,20 @@ left-to-right order that the placer keeps, as a floorplan hint for large
 cells. The objective is lexicographic: the width in sites, then the summed
 span of every row, then the half-perimeter wirelength over unit centres.
 
-The description holds no other groups. Current mirrors are matched by size
-and by sitting in one row, and the placer takes no constraint for them, so a
-``[[mirror]]`` group or any other key that placement would not read stops the
-build with the key named.
+A drain column leaves its row on a Metal2 stub that the router cannot move,
+so the placer keeps room for it. Drains of different nets keep Mn.a + Mn.b
+apart in x where they face each other across the gap between the upper and
+the load row. They keep the same distance where a net has terminals beyond a
+row that its drain's stub must cross, with VBN taken below the tail row and
+VRFP above the load row (their bias tracks). A load drain keeps the apart
+distance of section 4 from the upper row's gate columns of a net that an
+``[[apart]]`` group keeps away from it.
+
+Besides ``[[pair]]`` and ``[[row]]``, the description holds only the
+``[[apart]]`` groups of the router. Current mirrors are matched by size and by
+sitting in one row, and the placer takes no constraint for them, so a
+``[[mirror]]`` group or any other key that placement or routing would not
+read stops the build with the key named.
 
 4. Routing
 ==========
@@ -60,16 +70,30 @@ a nearby Metal2 track where its stub finds room. A stretched bar is
 Metal1 only, and its GatPoly stays within the unit. VBN and VRFP may use their
 bias tracks as trunks, or a trunk of their own joined to the bias track by a
 riser. VDD and VSS are routed like other nets where a terminal needs them (a
-gate tied to VDD, a resistor end): their source columns tied to the rail in
-Metal1 serve as the landings, those of the load row for VDD and those of the
-tail row for VSS. Signal pins are Metal2 stubs of 0.84 um on a Metal2 track, with the
-track kept free of other Metal2 to the top or the bottom of the cell. The
-constraints are Mn.b between stubs and risers (stubs of one net either keep
-Mn.b or overlap in height and are bridged), M1.b between stretched gate bars
-and resistor heads, Mn.b between trunks on one track, the rail bands of T13 and
-the area rules. The objective is the summed length of trunks, stubs and
-stretched bars. When the problem is unsat, the error names the clashing
-constraints from an unsat core.
+gate tied to VDD, a load gate tied to VSS, a resistor end): their source
+columns tied to the rail in Metal1 serve as the landings, those of the load
+row for VDD and those of the tail row for VSS. Signal pins are Metal2 stubs
+of 0.84 um on a Metal2 track, with the track kept free of other Metal2 to the
+top or the bottom of the cell. The constraints are Mn.b between stubs and
+risers (stubs of one net either keep Mn.b or overlap in height and are
+bridged), M1.b between stretched gate bars and resistor heads, Mn.b between
+trunks on one track, the rail bands of T13 and the area rules. Stretched gate
+bars of one net either keep M1.b or overlap.
+
+An ``[[apart]]`` group names two nets that switch in opposite phase, whose
+coupling the gain of the cell multiplies (Miller). efs_buf_1 keeps AN from Z
+and A from ZN. Where the x spans of the two trunks overlap, their Metal3
+tracks keep the apart distance of doc/tunables.rst, two tracks. Where their
+Metal2 stubs overlap in height, the stubs lie as many Metal2 track pitches
+apart. A group must name two different nets of the schematic, or the build
+stops.
+
+The objective is the summed length of trunks, stubs and stretched bars. Each
+net is first routed alone, and its length there bounds its length in the
+cell from below. The summed length is then bisected between the sum of these
+bounds and the best routing found, and the search stops once the two lie
+within the route gap of doc/tunables.rst. When the problem is unsat, the
+error names the clashing constraints from an unsat core, apart groups first.
 
 5. Resource counts
 ==================

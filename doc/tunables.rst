@@ -32,9 +32,10 @@ The table below lists the bounds of the placement and routing problems.
      - z3 resource count of one placement, set from the measured use of
        doc/cells.rst section 5 with room for larger cells
    * - max sites
-     - 200
+     - 400
      - ``PlaceOptions::max_sites``
-     - upper bound of the cell width in the placement problem (96 um)
+     - upper bound of the cell width in the placement problem (192 um);
+       efs_bias at the largest tail of the sizing grid is 328 sites wide
    * - route rlimit
      - 400,000,000
      - ``RouteOptions::rlimit``, ``--route-rlimit``
@@ -45,9 +46,22 @@ The table below lists the bounds of the placement and routing problems.
      - landings kept for one stub, spread evenly along it; the routing count
        of efs_bias grows steeply with more
    * - stretch limit
-     - 3 sites
+     - 4 sites
      - ``RouteOptions::stretch_sites``
-     - reach of a gate bar beyond its ends, to a nearby Metal2 track
+     - reach of a gate bar beyond its ends, to a nearby Metal2 track; the
+       largest efs_buf_1 of the sizing grid needs four for the gate of XN0
+   * - apart distance
+     - 2 tracks
+     - ``RouteOptions::apart_tracks``
+     - least distance between the trunks (Metal3 tracks) and the stubs
+       (Metal2 tracks) of an ``[[apart]]`` group; the placer keeps a load
+       drain as far from the upper row's gate columns of the other net
+   * - route gap
+     - 5 %
+     - ``RouteOptions::gap_percent``
+     - the search stops when the best routing lies this close to the proven
+       bound of the summed length; an exact least length cost efs_buf_1
+       more than twice the count
    * - riser reach
      - 4 sites
      - ``RouteOptions::riser_sites``

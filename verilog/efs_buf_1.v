@@ -17,9 +17,9 @@ module efs_buf_1 (A, AN, Z, ZN, VBN, VRFP, VDD, VSS);
     assign ZN = legal ? !A : 1'bx;
 
     specify
-        (A => Z) = (0.088, 0.127);
-        (AN => Z) = (0.088, 0.127);
-        (A => ZN) = (0.060, 0.091);
-        (AN => ZN) = (0.060, 0.091);
+        (A => Z) = (0.088, 0.144);
+        (AN => Z) = (0.088, 0.144);
+        (A => ZN) = (0.075, 0.126);
+        (AN => ZN) = (0.075, 0.126);
     endspecify
 endmodule

@@ -250,8 +250,23 @@ CellSpec read_cell_spec(const std::string& path) {
             spec.pairs.push_back(names);
         }
 
-    // a key the placer would not read is refused rather than passed over; [size] belongs to efsteer size
-    static const std::set<std::string> known = {"cell", "about", "ports", "legal", "drive", "pin", "device", "row", "pair", "size"};
+    if (const auto node = table["apart"]) {
+        const auto* groups = node.as_array();
+        if (!groups || !groups->is_array_of_tables())
+            throw std::runtime_error(fmt::format("{}: apart must be a list of [[apart]] groups", path));
+        for (const auto& group : *groups) {
+            const auto& entry = *group.as_table();
+            auto names = strings_of(entry["nets"]);
+            bool named = names.size() == 2 && !names[0].empty() && !names[1].empty() && names[0] != names[1];
+            if (!named || entry.size() != 1)
+                throw std::runtime_error(fmt::format("{}: an [[apart]] group holds only nets, two different ones", path));
+            spec.apart.push_back(names);
+        }
+    }
+
+    // a key that placement or routing would not read is refused rather than passed over; [size] belongs to
+    // efsteer size
+    static const std::set<std::string> known = {"cell", "about", "ports", "legal", "drive", "pin", "device", "row", "pair", "apart", "size"};
     for (const auto& [key, node] : table)
         if (!known.count(std::string(key.str())))
             throw std::runtime_error(fmt::format("{}: unknown key {}", path, key.str()));

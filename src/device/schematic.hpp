@@ -63,6 +63,7 @@ struct CellSpec {
     std::vector<DeviceSpec> devices;
     std::vector<std::vector<std::string>> pairs;
     std::vector<std::vector<std::string>> orders;  // left to right, a floorplan hint per row
+    std::vector<std::vector<std::string>> apart;   // pairs of nets that the router keeps apart
 
     const PinSpec* pin(const std::string& name) const;
     const DeviceSpec* device(const std::string& name) const;

@@ -4,6 +4,7 @@
 #include "place/place.hpp"
 
 #include <algorithm>
+#include <map>
 #include <set>
 
 #include <fmt/format.h>
@@ -36,7 +37,8 @@ std::vector<std::string> nets_of(const Unit& unit) {
 
 Placement place(const std::string& cell, const std::vector<Unit>& units,
                 const std::vector<std::vector<std::string>>& pairs, const Rules& rules, const Template& frame,
-                const PlaceOptions& options, const std::vector<std::vector<std::string>>& orders) {
+                const PlaceOptions& options, const std::vector<std::vector<std::string>>& orders,
+                const std::vector<std::vector<std::string>>& apart, int apart_tracks) {
     Coord grid = rules.grid();
     for (const auto& unit : units)
         if (unit.width % grid || unit.share % grid)
@@ -101,6 +103,65 @@ Placement place(const std::string& cell, const std::vector<Unit>& units,
             if (!b_first && may_merge(a, b, rules)) apart = apart || (xb == xa + value(a.width - a.share));
             if (!a_first && may_merge(b, a, rules)) apart = apart || (xa == xb + value(b.width - b.share));
             solver.add(apart);
+        }
+
+    // ---- drain columns that the router cannot move
+    // Drains of different nets keep a Metal2 pitch apart where their stubs meet in height: across the
+    // gap between the upper and load rows, and where a net's terminals lie beyond a row that its stub
+    // crosses. A load drain keeps the apart distance from gate columns of a net kept apart from it.
+    static const std::map<std::string, int> levels = {{"tail", 0}, {"lower", 1}, {"upper", 2}, {"load", 3}};
+    Coord pitch_x = rules.nm("Mn.a") + rules.nm("Mn.b");
+    auto rail = [](const std::string& net) { return net == "VDD" || net == "VSS"; };
+    std::map<std::string, std::pair<int, int>> reach;
+    auto spread = [&](const std::string& net, int level) {
+        auto entry    = reach.emplace(net, std::pair<int, int>{level, level}).first;
+        entry->second = {std::min(entry->second.first, level), std::max(entry->second.second, level)};
+    };
+    for (const auto& unit : units) {
+        if (unit.resistor) continue;
+        for (const auto& net : {unit.gate, unit.source, unit.drain})
+            if (!rail(net)) spread(net, levels.at(unit.row));
+    }
+    spread("VBN", -1);
+    spread("VRFP", 4);
+    auto kept_apart = [&](const std::string& a, const std::string& b) {
+        return std::any_of(apart.begin(), apart.end(), [&](const std::vector<std::string>& group) {
+            return std::find(group.begin(), group.end(), a) != group.end() &&
+                   std::find(group.begin(), group.end(), b) != group.end() && a != b;
+        });
+    };
+    auto columns = [&](const Unit& unit, bool drains) {
+        std::vector<Coord> found;
+        const std::string& net = drains ? unit.drain : unit.gate;
+        if (unit.resistor || rail(net)) return found;
+        for (int column = drains ? 1 : 0; column <= unit.fingers; column += 2)
+            found.push_back(rules.nm("Cnt.c") + rules.nm("Cnt.a") / 2 + column * unit.pitch);
+        return found;
+    };
+    auto crosses = [&](const Unit& unit, const Unit& other) {
+        if (unit.resistor || rail(unit.drain)) return false;
+        auto [low, high] = reach.at(unit.drain);
+        int level = levels.at(unit.row), crossed = levels.at(other.row);
+        return (low < crossed && crossed < level) || (level < crossed && crossed < high);
+    };
+    auto keep = [&](const Unit& a, const std::vector<Coord>& at_a, const Unit& b, const std::vector<Coord>& at_b,
+                    Coord distance) {
+        for (Coord offset_a : at_a)
+            for (Coord offset_b : at_b) {
+                z3::expr dx = x.at(a.name) + value(offset_a) - x.at(b.name) - value(offset_b);
+                solver.add(dx >= value(distance) || dx <= -value(distance));
+            }
+    };
+    auto facing = [](const Unit& upper, const Unit& load) { return upper.row == "upper" && load.row == "load"; };
+    for (std::size_t i = 0; i < units.size(); ++i)
+        for (std::size_t j = i + 1; j < units.size(); ++j) {
+            const Unit &a = units[i], &b = units[j];
+            if (a.resistor || b.resistor || a.row == b.row) continue;
+            bool meet = facing(a, b) || facing(b, a) || crosses(a, b) || crosses(b, a);
+            if (meet && a.drain != b.drain) keep(a, columns(a, true), b, columns(b, true), pitch_x);
+            for (auto [upper, load] : {std::pair<const Unit*, const Unit*>{&a, &b}, {&b, &a}})
+                if (facing(*upper, *load) && kept_apart(upper->gate, load->drain))
+                    keep(*upper, columns(*upper, false), *load, columns(*load, true), apart_tracks * frame.site);
         }
 
     // mirrored pairs and common centroid

@@ -13,7 +13,7 @@ namespace efsteer {
 
 struct PlaceOptions {
     unsigned rlimit = 2000000;     // z3 resource count, never a time
-    int max_sites   = 200;
+    int max_sites   = 400;
 };
 
 struct Placement {
@@ -32,8 +32,10 @@ struct PlaceError : std::runtime_error {
 // PAIRS hold device names; each pair is mirrored about the centre line,
 // and a device split in two units is placed with both halves mirrored.
 // ORDERS list devices (or resistor segments) that keep their order from left to right.
+// APART holds the router's pairs of nets, which keep APART_TRACKS Metal2 tracks between them.
 Placement place(const std::string& cell, const std::vector<Unit>& units,
                 const std::vector<std::vector<std::string>>& pairs, const Rules& rules, const Template& frame,
-                const PlaceOptions& options, const std::vector<std::vector<std::string>>& orders = {});
+                const PlaceOptions& options, const std::vector<std::vector<std::string>>& orders = {},
+                const std::vector<std::vector<std::string>>& apart = {}, int apart_tracks = 0);
 
 }  // namespace efsteer

@@ -6,6 +6,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <functional>
+#include <optional>
 #include <set>
 
 #include <fmt/format.h>
@@ -77,9 +79,13 @@ std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals) {
     return joined;
 }
 
-Routing route(const std::string& cell_name, const std::vector<Terminal>& all_terminals, const std::vector<PinRequest>& pins,
+namespace {
+
+// LEAST holds a lower bound of each net's length, from the net routed alone.
+Routing solve(const std::string& cell_name, const std::vector<Terminal>& all_terminals, const std::vector<PinRequest>& pins,
               const std::vector<Rect>& blocks, Coord width, const Rules& rules, const Template& frame,
-              const RouteOptions& options, CellLayout& cell) {
+              const RouteOptions& options, CellLayout& cell, const std::vector<std::vector<std::string>>& apart,
+              const std::map<std::string, Coord>& least) {
     Coord grid       = rules.grid();
     Coord m1_space   = rules.nm("M1.b");
     Coord m2_width   = rules.nm("Mn.a");
@@ -171,90 +177,185 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
     };
 
     // ---- trunk of each net: a Metal3 track, or the net's own bias track
+    // Tracks and landings are chosen by one Boolean each: z3 searches these far faster than integers
+    // compared for equality.
+    std::map<std::string, std::vector<std::pair<int, z3::expr>>> on_track;
     std::map<std::string, z3::expr> track, low, high, on_bias;
+    auto exactly_one = [&](const z3::expr_vector& flags) { return z3::mk_or(flags) && z3::atmost(flags, 1); };
+    auto choose = [&](const std::vector<z3::expr>& flags, const std::vector<int64_t>& values) {
+        z3::expr chosen = context.int_val(values.back());
+        for (int i = static_cast<int>(flags.size()) - 2; i >= 0; --i) chosen = z3::ite(flags[i], context.int_val(values[i]), chosen);
+        return chosen;
+    };
+    auto by_track = [&](const std::string& net, const std::function<int64_t(int)>& value_at) {
+        std::vector<z3::expr> flags;
+        std::vector<int64_t> values;
+        for (const auto& [k, flag] : on_track.at(net)) {
+            flags.push_back(flag);
+            values.push_back(value_at(k));
+        }
+        return choose(flags, values);
+    };
     for (const auto& net : nets) {
-        int fixed   = frame.bias_track(net);
-        z3::expr t  = context.int_const(("track_" + net).c_str());
-        z3::expr lo = context.int_const(("low_" + net).c_str());
-        z3::expr hi = context.int_const(("high_" + net).c_str());
-        z3::expr own = fixed >= 0 ? (t == fixed) : context.bool_val(false);
-        z3::expr free_track = t >= trunk_tracks.front() && t <= trunk_tracks.back();
-        for (int k = trunk_tracks.front(); k < trunk_tracks.back(); ++k)
-            if (std::find(trunk_tracks.begin(), trunk_tracks.end(), k) == trunk_tracks.end()) free_track = free_track && t != k;
-        require(free_track || own, "track range of " + net);
+        int fixed = frame.bias_track(net);
+        std::vector<int> candidates = trunk_tracks;
+        if (fixed >= 0) candidates.push_back(fixed);
+        z3::expr_vector flags(context);
+        for (int k : candidates) {
+            z3::expr flag = context.bool_const(fmt::format("track_{}_{}", net, k).c_str());
+            flags.push_back(flag);
+            on_track[net].push_back({k, flag});
+        }
+        z3::expr lo  = context.int_const(("low_" + net).c_str());
+        z3::expr hi  = context.int_const(("high_" + net).c_str());
+        z3::expr own = fixed >= 0 ? flags.back() : context.bool_val(false);
+        require(exactly_one(flags), "track range of " + net);
         require(lo >= value(edge) && hi <= value(width - edge), "trunk inside the cell: " + net);
         require(own || hi - lo >= value(trunk_min), "trunk area: " + net);
-        track.emplace(net, t);
+        track.emplace(net, by_track(net, [](int k) { return k; }));
         low.emplace(net, lo);
         high.emplace(net, hi);
         on_bias.emplace(net, own);
     }
+    auto same_track = [&](const std::string& a, const std::string& b, int within) {
+        z3::expr_vector both(context);
+        for (const auto& [ka, flag_a] : on_track.at(a))
+            for (const auto& [kb, flag_b] : on_track.at(b))
+                if (std::abs(ka - kb) < within) both.push_back(flag_a && flag_b);
+        return both.empty() ? context.bool_val(false) : z3::mk_or(both);
+    };
 
     // ---- stub geometry; a riser exists only when its net leaves the bias track
+    Coord g_pitch = frame.track_pitch / grid, g_reach = reach / grid, g_min = min_length / grid;
+    auto stub_span = [&](int k, Coord landing_y, bool top) -> int64_t {
+        Coord ty = k * g_pitch, vy = landing_y / grid;
+        Coord lo = std::min(ty, vy) - g_reach, hi = std::max(ty, vy) + g_reach;
+        Coord need = std::max<Coord>(0, g_min - (hi - lo)), half = need / 2;
+        return top ? hi + need - half : lo - half;
+    };
     std::vector<z3::expr> xs, y0s, y1s, ups, choices, active;
+    std::vector<std::vector<z3::expr>> picks_of(stubs.size());
     for (std::size_t k = 0; k < stubs.size(); ++k) {
         const Stub& stub = stubs[k];
-        z3::expr ty = track.at(stub.net) * value(frame.track_pitch);
         active.push_back(stub.riser ? !on_bias.at(stub.net) : context.bool_val(true));
         if (stub.pin) {
             z3::expr column = context.int_const(fmt::format("column_{}", stub.net).c_str());
             int columns     = static_cast<int>(width / frame.site);
             require(column >= 0 && column < columns, "pin column: " + stub.net);
             xs.push_back(column * value(frame.site) + value(frame.site / 2));
-            y0s.push_back(ty - value(pin_length / 2));
-            y1s.push_back(ty + value(pin_length / 2));
+            y0s.push_back(by_track(stub.net, [&](int t) { return t * g_pitch - pin_length / 2 / grid; }));
+            y1s.push_back(by_track(stub.net, [&](int t) { return t * g_pitch + pin_length / 2 / grid; }));
             ups.push_back(context.bool_const(fmt::format("up_{}", stub.net).c_str()));
             choices.push_back(column);
             continue;
         }
-        z3::expr pick = context.int_const(fmt::format("pick_{}", k).c_str());
-        require(pick >= 0 && pick < static_cast<int>(stub.landings.size()), "landing of " + stub.owner);
-        z3::expr px = value(stub.landings.back().x);
-        z3::expr vy = value(stub.landings.back().y);
-        for (int i = static_cast<int>(stub.landings.size()) - 2; i >= 0; --i) {
-            px = z3::ite(pick == i, value(stub.landings[i].x), px);
-            vy = z3::ite(pick == i, value(stub.landings[i].y), vy);
+        z3::expr_vector flags(context);
+        std::vector<z3::expr> picks;
+        std::vector<int64_t> landing_x, index;
+        for (std::size_t i = 0; i < stub.landings.size(); ++i) {
+            picks.push_back(context.bool_const(fmt::format("pick_{}_{}", k, i).c_str()));
+            flags.push_back(picks.back());
+            landing_x.push_back(stub.landings[i].x / grid);
+            index.push_back(static_cast<int64_t>(i));
         }
-        z3::expr lo   = z3::ite(ty < vy, ty, vy) - value(reach);
-        z3::expr hi   = z3::ite(ty > vy, ty, vy) + value(reach);
-        z3::expr need = z3::ite(hi - lo < value(min_length), value(min_length) - (hi - lo), context.int_val(0));
-        z3::expr half = need / 2;
-        xs.push_back(px);
-        y0s.push_back(lo - half);
-        y1s.push_back(hi + (need - half));
+        require(exactly_one(flags), "landing of " + stub.owner);
+
+        // the span in y follows the trunk's track, and the landing's height where landings differ
+        std::vector<Coord> heights;
+        for (const auto& landing : stub.landings)
+            if (std::find(heights.begin(), heights.end(), landing.y) == heights.end()) heights.push_back(landing.y);
+        auto span = [&](bool top) {
+            z3::expr chosen = by_track(stub.net, [&](int t) { return stub_span(t, heights.back(), top); });
+            for (int h = static_cast<int>(heights.size()) - 2; h >= 0; --h) {
+                z3::expr_vector at_height(context);
+                for (std::size_t i = 0; i < stub.landings.size(); ++i)
+                    if (stub.landings[i].y == heights[h]) at_height.push_back(picks[i]);
+                chosen = z3::ite(z3::mk_or(at_height), by_track(stub.net, [&](int t) { return stub_span(t, heights[h], top); }),
+                                 chosen);
+            }
+            return chosen;
+        };
+        picks_of[k] = picks;
+        xs.push_back(choose(picks, landing_x));
+        y0s.push_back(span(false));
+        y1s.push_back(span(true));
         ups.push_back(context.bool_val(true));
-        choices.push_back(pick);
+        choices.push_back(choose(picks, index));
     }
 
     // ---- rail bands and trunk reach
+    // Wherever a stub's extent is fixed by its landing and its net's track, a clash is ruled out as a
+    // clause over those choices, with no arithmetic left for z3.
+    Coord g_band_low = frame.band_low / grid, g_band_vdd0 = frame.band_vdd0 / grid;
+    Coord g_m2_space = m2_space / grid, g_m1_space = m1_space / grid;
+    auto live = [&](std::size_t k, int t) { return !(stubs[k].riser && t == frame.bias_track(stubs[k].net)); };
+    auto pin_span = [&](int t, bool top) { return t * g_pitch + (top ? 1 : -1) * (pin_length / 2 / grid); };
     for (std::size_t k = 0; k < stubs.size(); ++k) {
-        const std::string& net = stubs[k].net;
-        std::string owner      = fmt::format("{} of {}", net, stubs[k].owner);
-        require(z3::implies(active[k], y0s[k] >= value(frame.band_low) && y1s[k] <= value(frame.band_vdd0)),
-                "rail bands: " + owner);
-        require(z3::implies(active[k] && !on_bias.at(net),
-                            low.at(net) <= xs[k] - value(reach) && high.at(net) >= xs[k] + value(reach)),
-                "trunk reach: " + owner);
+        const Stub& stub  = stubs[k];
+        std::string owner = fmt::format("{} of {}", stub.net, stub.owner);
+        z3::expr_vector banned(context);
+        for (const auto& [t, flag] : on_track.at(stub.net)) {
+            if (!live(k, t)) continue;
+            if (stub.pin) {
+                if (pin_span(t, false) < g_band_low || pin_span(t, true) > g_band_vdd0) banned.push_back(!flag);
+                continue;
+            }
+            for (std::size_t a = 0; a < stub.landings.size(); ++a)
+                if (stub_span(t, stub.landings[a].y, false) < g_band_low || stub_span(t, stub.landings[a].y, true) > g_band_vdd0)
+                    banned.push_back(!(picks_of[k][a] && flag));
+        }
+        if (!banned.empty()) require(z3::mk_and(banned), "rail bands: " + owner);
+
+        const std::string& net = stub.net;
+        z3::expr reached = low.at(net) <= xs[k] - value(reach) && high.at(net) >= xs[k] + value(reach);
+        if (!stub.pin) {
+            z3::expr_vector each(context);
+            for (std::size_t a = 0; a < stub.landings.size(); ++a)
+                each.push_back(z3::implies(picks_of[k][a], low.at(net) <= value(stub.landings[a].x - reach) &&
+                                                               high.at(net) >= value(stub.landings[a].x + reach)));
+            reached = z3::mk_and(each);
+        }
+        require(z3::implies(active[k] && !on_bias.at(net), reached), "trunk reach: " + owner);
     }
 
-    // ---- Metal2 spacing between stubs, and the free track above or below each pin
-    auto far_apart = [&](const Stub& a, const Stub& b) {
-        if (a.pin || b.pin || a.riser || b.riser) return false;
-        for (const auto& la : a.landings)
-            for (const auto& lb : b.landings)
-                if (std::llabs(la.x - lb.x) < pitch_x) return false;
-        return true;
+    // Clauses that bar each choice of landings and tracks whose spans in y CLASH, for stubs closer than REACH_X.
+    using Clash = std::function<bool(Coord y0_a, Coord y1_a, Coord y0_b, Coord y1_b)>;
+    auto barred = [&](std::size_t i, std::size_t j, Coord reach_x, const Clash& clash) {
+        z3::expr_vector banned(context);
+        const Stub &p = stubs[i], &q = stubs[j];
+        for (std::size_t a = 0; a < p.landings.size(); ++a)
+            for (std::size_t b = 0; b < q.landings.size(); ++b) {
+                if (std::llabs(p.landings[a].x - q.landings[b].x) >= reach_x) continue;
+                for (const auto& [ti, fi] : on_track.at(p.net))
+                    for (const auto& [tj, fj] : on_track.at(q.net)) {
+                        if (!live(i, ti) || !live(j, tj) || (p.net == q.net && ti != tj)) continue;
+                        Coord y = p.landings[a].y, z = q.landings[b].y;
+                        if (clash(stub_span(ti, y, false), stub_span(ti, y, true), stub_span(tj, z, false), stub_span(tj, z, true)))
+                            banned.push_back(!(picks_of[i][a] && picks_of[j][b] && fi && fj));
+                    }
+            }
+        return banned;
     };
+
+    // ---- Metal2 spacing between stubs, and the free track above or below each pin
     for (std::size_t i = 0; i < stubs.size(); ++i)
         for (std::size_t j = i + 1; j < stubs.size(); ++j) {
-            if (far_apart(stubs[i], stubs[j])) continue;
+            std::string label = fmt::format("Metal2 spacing: {} of {} and {} of {}", stubs[i].net, stubs[i].owner,
+                                            stubs[j].net, stubs[j].owner);
+            bool same_net = stubs[i].net == stubs[j].net;
+            if (!stubs[i].pin && !stubs[j].pin) {
+                // stubs of one net that overlap in height are bridged when drawn
+                auto banned = barred(i, j, pitch_x, [&](Coord y0_a, Coord y1_a, Coord y0_b, Coord y1_b) {
+                    bool clear = y0_b >= y1_a + g_m2_space || y0_a >= y1_b + g_m2_space;
+                    return !clear && !(same_net && y0_b <= y1_a && y0_a <= y1_b);
+                });
+                if (!banned.empty()) require(z3::mk_and(banned), label);
+                continue;
+            }
             z3::expr clear = (xs[i] - xs[j] >= value(pitch_x)) || (xs[j] - xs[i] >= value(pitch_x)) ||
                              (y0s[j] >= y1s[i] + value(m2_space)) || (y0s[i] >= y1s[j] + value(m2_space));
-            // stubs of one net that overlap in height are bridged when drawn
-            if (stubs[i].net == stubs[j].net) clear = clear || (y0s[j] <= y1s[i] && y0s[i] <= y1s[j]);
-            require(z3::implies(active[i] && active[j], clear),
-                    fmt::format("Metal2 spacing: {} of {} and {} of {}", stubs[i].net, stubs[i].owner, stubs[j].net,
-                                stubs[j].owner));
+            if (same_net) clear = clear || (y0s[j] <= y1s[i] && y0s[i] <= y1s[j]);
+            require(z3::implies(active[i] && active[j], clear), label);
             for (auto [p, q] : {std::pair<std::size_t, std::size_t>{i, j}, {j, i}}) {
                 if (!stubs[p].pin) continue;
                 require(z3::implies(active[q], (xs[p] - xs[q] >= value(pitch_x)) || (xs[q] - xs[p] >= value(pitch_x)) ||
@@ -266,48 +367,150 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
 
     // ---- stretched gate bars on one track keep Metal1 spacing
     std::vector<z3::expr> bar0s, bar1s;
+    auto bar_of = [&](std::size_t k, std::size_t a) {
+        Coord x = stubs[k].landings[a].x;
+        return std::pair<Coord, Coord>{std::min(x - reach, stubs[k].bar_x0), std::max(x + reach, stubs[k].bar_x1)};
+    };
     for (std::size_t k = 0; k < stubs.size(); ++k) {
-        bar0s.push_back(z3::ite(xs[k] - value(reach) < value(stubs[k].bar_x0), xs[k] - value(reach), value(stubs[k].bar_x0)));
-        bar1s.push_back(z3::ite(xs[k] + value(reach) > value(stubs[k].bar_x1), xs[k] + value(reach), value(stubs[k].bar_x1)));
+        if (stubs[k].pin) {
+            bar0s.push_back(z3::ite(xs[k] - value(reach) < value(stubs[k].bar_x0), xs[k] - value(reach), value(stubs[k].bar_x0)));
+            bar1s.push_back(z3::ite(xs[k] + value(reach) > value(stubs[k].bar_x1), xs[k] + value(reach), value(stubs[k].bar_x1)));
+            continue;
+        }
+        std::vector<int64_t> left, right;
+        for (std::size_t a = 0; a < stubs[k].landings.size(); ++a) {
+            left.push_back(bar_of(k, a).first / grid);
+            right.push_back(bar_of(k, a).second / grid);
+        }
+        bar0s.push_back(choose(picks_of[k], left));
+        bar1s.push_back(choose(picks_of[k], right));
     }
     for (std::size_t i = 0; i < stubs.size(); ++i)
         for (std::size_t j = i + 1; j < stubs.size(); ++j) {
-            if (!stubs[i].gate || !stubs[j].gate || stubs[i].row != stubs[j].row || stubs[i].net == stubs[j].net) continue;
-            require(bar0s[j] >= bar1s[i] + value(m1_space) || bar0s[i] >= bar1s[j] + value(m1_space),
-                    fmt::format("gate bars: {} of {} and {} of {}", stubs[i].net, stubs[i].owner, stubs[j].net,
-                                stubs[j].owner));
+            if (!stubs[i].gate || !stubs[j].gate || stubs[i].row != stubs[j].row) continue;
+
+            // bars of one net either keep M1.b or overlap, where a shared via joins them
+            bool same_net = stubs[i].net == stubs[j].net;
+            z3::expr_vector banned(context);
+            for (std::size_t a = 0; a < stubs[i].landings.size(); ++a)
+                for (std::size_t b = 0; b < stubs[j].landings.size(); ++b) {
+                    auto [a0, a1] = bar_of(i, a);
+                    auto [b0, b1] = bar_of(j, b);
+                    bool clear = b0 / grid >= a1 / grid + g_m1_space || a0 / grid >= b1 / grid + g_m1_space;
+                    if (!clear && !(same_net && b0 <= a1 && a0 <= b1)) banned.push_back(!(picks_of[i][a] && picks_of[j][b]));
+                }
+            if (!banned.empty())
+                require(z3::mk_and(banned), fmt::format("gate bars: {} of {} and {} of {}", stubs[i].net, stubs[i].owner,
+                                                        stubs[j].net, stubs[j].owner));
         }
     for (std::size_t k = 0; k < stubs.size(); ++k) {
         if (!stubs[k].gate) continue;
         Coord ty = stubs[k].landings.front().y;
+        z3::expr_vector banned(context);
         for (const auto& block : blocks) {
             if (block.y0 >= ty + bar_half + m1_space || block.y1 <= ty - bar_half - m1_space) continue;
-            require(bar0s[k] >= value(block.x1 + m1_space) || bar1s[k] <= value(block.x0 - m1_space),
-                    "gate bar against a resistor head: " + stubs[k].owner);
+            for (std::size_t a = 0; a < stubs[k].landings.size(); ++a) {
+                auto [b0, b1] = bar_of(k, a);
+                if (!(b0 / grid >= (block.x1 + m1_space) / grid || b1 / grid <= (block.x0 - m1_space) / grid))
+                    banned.push_back(!picks_of[k][a]);
+            }
         }
+        if (!banned.empty()) require(z3::mk_and(banned), "gate bar against a resistor head: " + stubs[k].owner);
     }
 
     // ---- Metal3 trunks that share a track
     for (std::size_t i = 0; i < nets.size(); ++i)
         for (std::size_t j = i + 1; j < nets.size(); ++j) {
             const auto &a = nets[i], &b = nets[j];
-            require(on_bias.at(a) || on_bias.at(b) || track.at(a) != track.at(b) ||
+            require(on_bias.at(a) || on_bias.at(b) || !same_track(a, b, 1) ||
                         low.at(b) >= high.at(a) + value(m2_space) || low.at(a) >= high.at(b) + value(m2_space),
                     fmt::format("trunks of {} and {}", a, b));
         }
 
-    // ---- wirelength
-    z3::expr cost = context.int_val(0);
-    for (const auto& net : nets) cost = cost + z3::ite(on_bias.at(net), context.int_val(0), high.at(net) - low.at(net));
-    for (std::size_t k = 0; k < stubs.size(); ++k) {
-        cost = cost + z3::ite(active[k], y1s[k] - y0s[k], context.int_val(0));
-        if (stubs[k].gate) cost = cost + (bar1s[k] - bar0s[k]);
+    // ---- apart groups: a free track between the two nets where they run side by side
+    Coord apart_x = options.apart_tracks * frame.site;
+    for (const auto& group : apart) {
+        if (group.size() != 2) throw RouteError(fmt::format("{}: an apart group must name two nets", cell_name));
+        const std::string &a = group[0], &b = group[1];
+        std::string name = fmt::format("apart {} {}", a, b);
+        if (track.count(a) && track.count(b)) {
+            auto span_low  = [&](const std::string& net) { return z3::ite(on_bias.at(net), context.int_val(0), low.at(net)); };
+            auto span_high = [&](const std::string& net) { return z3::ite(on_bias.at(net), value(width), high.at(net)); };
+            z3::expr side_by_side = span_low(a) < span_high(b) && span_low(b) < span_high(a);
+            require(z3::implies(side_by_side, !same_track(a, b, options.apart_tracks)), name + ": trunks");
+        }
+        for (std::size_t i = 0; i < stubs.size(); ++i)
+            for (std::size_t j = i + 1; j < stubs.size(); ++j) {
+                bool pair = (stubs[i].net == a && stubs[j].net == b) || (stubs[i].net == b && stubs[j].net == a);
+                if (!pair) continue;
+                std::string label = fmt::format("{}: Metal2 of {} of {} and {} of {}", name, stubs[i].net, stubs[i].owner,
+                                                stubs[j].net, stubs[j].owner);
+                if (!stubs[i].pin && !stubs[j].pin) {
+                    auto banned = barred(i, j, apart_x, [](Coord y0_a, Coord y1_a, Coord y0_b, Coord y1_b) {
+                        return y0_b < y1_a && y0_a < y1_b;
+                    });
+                    if (!banned.empty()) require(z3::mk_and(banned), label);
+                    continue;
+                }
+                z3::expr clear = (xs[i] - xs[j] >= value(apart_x)) || (xs[j] - xs[i] >= value(apart_x)) ||
+                                 (y0s[j] >= y1s[i]) || (y0s[i] >= y1s[j]);
+                require(z3::implies(active[i] && active[j], clear), label);
+            }
     }
-    solver.minimize(cost);
 
-    z3::check_result result = solver.check();
+    // ---- wirelength, each net no shorter than when routed alone
+    std::map<std::string, z3::expr> net_cost;
+    for (const auto& net : nets) net_cost.emplace(net, z3::ite(on_bias.at(net), context.int_val(0), high.at(net) - low.at(net)));
+    for (std::size_t k = 0; k < stubs.size(); ++k) {
+        z3::expr& sum = net_cost.at(stubs[k].net);
+        sum = sum + z3::ite(active[k], y1s[k] - y0s[k], context.int_val(0));
+        if (stubs[k].gate) sum = sum + (bar1s[k] - bar0s[k]);
+    }
+    z3::expr cost = context.int_val(0);
+    int64_t bound_sum = 0;
+    for (const auto& [net, sum] : net_cost) {
+        cost = cost + sum;
+        auto bound = least.find(net);
+        if (bound == least.end()) continue;
+        solver.add(sum >= value(bound->second));
+        bound_sum += bound->second / grid;
+    }
+
+    // ---- search: the summed length is bisected between a proven bound and the best routing found
+    // An exact least length can cost z3 several times the count of a routing within a few percent of it,
+    // so the cell stops at options.gap_percent. A net routed alone has no bound yet and is solved exactly.
+    unsigned long long used = 0;
+    auto check = [&]() {
+        if (used >= options.rlimit) return z3::unknown;
+        limit_count(context, solver, static_cast<unsigned>(options.rlimit - used));
+        z3::check_result found = solver.check();
+        used = count_used(solver);
+        return found;
+    };
+    z3::check_result result = check();
+    std::optional<z3::model> best;
+    if (result == z3::sat) {
+        best          = solver.get_model();
+        int64_t upper = best->eval(cost, true).get_numeral_int64(), lower = bound_sum - 1;
+        auto within   = [&] { return upper - lower <= std::max<int64_t>(1, least.empty() ? 0 : lower * options.gap_percent / 100); };
+        while (!within()) {
+            int64_t middle = lower + (upper - lower) / 2;
+            solver.push();
+            solver.add(cost <= context.int_val(middle));
+            z3::check_result step = check();
+            if (step == z3::sat) best = solver.get_model();
+            solver.pop();
+            if (step == z3::unknown) {
+                result = step;
+                break;
+            }
+            if (step == z3::sat) upper = best->eval(cost, true).get_numeral_int64();
+            else lower = middle;
+            solver.add(cost <= context.int_val(upper) && cost > context.int_val(lower));
+        }
+    }
     Routing routing;
-    routing.rlimit_used = count_used(solver);
+    routing.rlimit_used = used;
     if (result == z3::unsat) {
         // name the constraints that clash, from a core of the same problem
         z3::solver core_solver(context);
@@ -323,8 +526,12 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
         std::string clash;
         if (core_solver.check(assumptions) == z3::unsat) {
             auto core = core_solver.unsat_core();
-            for (unsigned i = 0; i < core.size() && i < 12; ++i)
-                clash += "\n  " + required.at(std::stoul(core[i].to_string().substr(1))).second;
+            std::vector<std::string> labels;
+            for (unsigned i = 0; i < core.size(); ++i) labels.push_back(required.at(std::stoul(core[i].to_string().substr(1))).second);
+
+            // apart groups first, so that a long core still names them
+            std::stable_partition(labels.begin(), labels.end(), [](const std::string& label) { return label.rfind("apart ", 0) == 0; });
+            for (std::size_t i = 0; i < labels.size() && i < 12; ++i) clash += "\n  " + labels[i];
         }
         throw RouteError(fmt::format("{}: routing is unsat, with at most {} landings a stub and bars stretched "
                                      "{} sites at most{}",
@@ -335,7 +542,7 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
                                      Z3_optimize_get_reason_unknown(context, solver), options.rlimit));
 
     // ---- draw
-    z3::model model = solver.get_model();
+    z3::model model = *best;
     auto read    = [&](const z3::expr& e) { return model.eval(e, true).get_numeral_int64() * grid; };
     auto holds   = [&](const z3::expr& e) { return model.eval(e, true).is_true(); };
     Coord half_m2 = m2_width / 2, half_v1 = via1 / 2, half_v2 = via2 / 2, half_m3 = frame.bias_width / 2;
@@ -392,6 +599,34 @@ Routing route(const std::string& cell_name, const std::vector<Terminal>& all_ter
             cell.add("Metal2.drawing", {std::min(xi, xj) - half_m2, low_top, std::max(xi, xj) + half_m2, high_bottom}, stubs[i].net);
         }
     routing.wirelength = read(cost);
+    return routing;
+}
+
+}  // namespace
+
+Routing route(const std::string& cell_name, const std::vector<Terminal>& all_terminals, const std::vector<PinRequest>& pins,
+              const std::vector<Rect>& blocks, Coord width, const Rules& rules, const Template& frame,
+              const RouteOptions& options, CellLayout& cell, const std::vector<std::vector<std::string>>& apart) {
+    // Each net is first routed alone. Its length there bounds it in the whole cell, which spares z3
+    // most of the search that proves the least summed length.
+    std::map<std::string, std::vector<Terminal>> by_net;
+    std::map<std::string, std::vector<PinRequest>> pins_of;
+    for (const auto& terminal : all_terminals) by_net[terminal.net].push_back(terminal);
+    for (const auto& pin : pins) {
+        by_net[pin.net];
+        pins_of[pin.net].push_back(pin);
+    }
+    std::map<std::string, Coord> least;
+    RouteOptions remaining = options;
+    for (const auto& [net, terminals] : by_net) {
+        CellLayout alone;
+        Routing routing = solve(cell_name, terminals, pins_of[net], blocks, width, rules, frame, remaining, alone, {}, {});
+        least[net] = routing.wirelength;
+        remaining.rlimit -= static_cast<unsigned>(std::min<unsigned long long>(routing.rlimit_used, remaining.rlimit));
+    }
+
+    Routing routing = solve(cell_name, all_terminals, pins, blocks, width, rules, frame, remaining, cell, apart, least);
+    routing.rlimit_used += options.rlimit - remaining.rlimit;
     return routing;
 }
 

@@ -15,8 +15,10 @@ namespace efsteer {
 struct RouteOptions {
     unsigned rlimit         = 400000000;  // z3 resource count, never a time
     std::size_t landing_cap = 6;          // landings kept for one stub
-    int stretch_sites       = 3;          // a gate bar's reach beyond its ends
+    int stretch_sites       = 4;          // a gate bar's reach beyond its ends
     int riser_sites         = 4;          // a bias riser's reach beyond its net's landings
+    int apart_tracks        = 2;          // least track distance between the wires of an [[apart]] group
+    int gap_percent         = 5;          // the search stops this close to the least summed length
 };
 
 // A signal port drawn as a Metal2 pin on a Metal2 track.
@@ -41,8 +43,9 @@ std::vector<Terminal> join_terminals(const std::vector<Terminal>& terminals);
 
 // Routes TERMINALS in a cell of WIDTH and draws stubs, vias, trunks and pins into CELL.
 // BLOCKS are Metal1 shapes that a stretched gate bar must keep clear of.
+// APART holds pairs of nets whose trunks and stubs keep options.apart_tracks apart where they run side by side.
 Routing route(const std::string& cell_name, const std::vector<Terminal>& terminals, const std::vector<PinRequest>& pins,
               const std::vector<Rect>& blocks, Coord width, const Rules& rules, const Template& frame,
-              const RouteOptions& options, CellLayout& cell);
+              const RouteOptions& options, CellLayout& cell, const std::vector<std::vector<std::string>>& apart = {});
 
 }  // namespace efsteer

@@ -76,9 +76,17 @@ BuildResult build_cell(const std::string& name, const Rules& rules, const Templa
     if (schematic.ports != spec.ports)
         throw std::runtime_error(fmt::format("{}: the description's ports differ from the schematic's", name));
 
+    for (const auto& group : spec.apart)
+        for (const auto& net : group)
+            if (std::none_of(schematic.elements.begin(), schematic.elements.end(), [&](const Element& element) {
+                    return std::find(element.nets.begin(), element.nets.end(), net) != element.nets.end();
+                }))
+                throw std::runtime_error(fmt::format("{}: apart group {} {} names unknown net {}", name, group[0], group[1], net));
+
     BuildResult result;
     std::vector<Unit> units = cell_units(schematic, spec, rules, frame);
-    result.placement        = place(name, units, spec.pairs, rules, frame, options.place, spec.orders);
+    result.placement        = place(name, units, spec.pairs, rules, frame, options.place, spec.orders, spec.apart,
+                                     options.route.apart_tracks);
 
     CellLayout& cell = result.layout;
     cell.name = name;
@@ -112,7 +120,7 @@ BuildResult build_cell(const std::string& name, const Rules& rules, const Templa
             throw std::runtime_error(fmt::format("{}: pin {} has unknown use {}", name, pin.name, pin.use));
         }
     }
-    result.routing = route(name, terminals, pins, blocks, cell.width, rules, frame, options.route, cell);
+    result.routing = route(name, terminals, pins, blocks, cell.width, rules, frame, options.route, cell, spec.apart);
 
     // pins in the order of the .subckt line
     std::vector<Pin> ordered;

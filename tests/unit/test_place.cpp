@@ -3,13 +3,17 @@
 // ---------------------------------------------------------------------------
 #include <algorithm>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
 
 #include <catch2/catch_test_macros.hpp>
+#include <fmt/format.h>
+#include <unistd.h>
 
 #include "place/place.hpp"
+#include "route/route.hpp"
 #include "views/build.hpp"
 
 using namespace efsteer;
@@ -180,4 +184,66 @@ TEST_CASE("a cell description with a key that placement does not read is refused
         CHECK(std::string(error.what()).find("unknown key mirror") != std::string::npos);
     }
     CHECK_NOTHROW(read_cell_spec(source_dir + "/cells/efs_bias.toml"));
+}
+
+TEST_CASE("a load drain keeps two tracks from the gate columns of a net kept apart from it") {
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    Coord least    = least_finger(rules, frame, "upper");
+    int tracks     = RouteOptions{}.apart_tracks;
+
+    // the shared gate pulls the two units over each other
+    auto upper = mos_units("XU", "upper", false, rules.nm("Gat.a"), 2 * least, 2, 1, "G", "S", "D1", rules, frame);
+    auto load  = mos_units("XL", "load", true, rules.nm("Gat.a"), least_finger(rules, frame, "load"), 1, 1, "G", "VDD",
+                           "D2", rules, frame);
+    std::vector<Unit> units = {upper.front(), load.front()};
+    Coord column = rules.nm("Cnt.c") + rules.nm("Cnt.a") / 2;
+    auto nearest_gate = [&](const Placement& placement) {
+        Coord drain = placement.x.at("XL") + column + units[1].pitch;
+        Coord first = placement.x.at("XU") + column;
+        return std::min<Coord>(std::llabs(first - drain), std::llabs(first + 2 * units[0].pitch - drain));
+    };
+    auto drains = [&](const Placement& placement) {
+        return static_cast<Coord>(std::llabs(placement.x.at("XU") - placement.x.at("XL") + units[0].pitch - units[1].pitch));
+    };
+
+    Placement free  = place("efs_dodge", units, {}, rules, frame, PlaceOptions{}, {}, {}, tracks);
+    Placement apart = place("efs_dodge", units, {}, rules, frame, PlaceOptions{}, {}, {{"G", "D2"}}, tracks);
+    CHECK(drains(free) >= rules.nm("Mn.a") + rules.nm("Mn.b"));
+    CHECK(nearest_gate(free) < tracks * frame.site);
+    CHECK(nearest_gate(apart) >= tracks * frame.site);
+    CHECK(drains(apart) >= rules.nm("Mn.a") + rules.nm("Mn.b"));
+}
+
+TEST_CASE("an apart group names two different nets of the cell, or the description is refused") {
+    CellSpec buffer = read_cell_spec(source_dir + "/cells/efs_buf_1.toml");
+    CHECK(buffer.apart == std::vector<std::vector<std::string>>{{"AN", "Z"}, {"A", "ZN"}});
+    try {
+        read_cell_spec(source_dir + "/tests/cases/cells/efs_apart_one_net.toml");
+        FAIL("an apart group of one net was read");
+    } catch (const std::runtime_error& error) {
+        CHECK(std::string(error.what()).find("[[apart]] group holds only nets, two different ones") != std::string::npos);
+    }
+
+    // a net that no device of the schematic has
+    namespace fs = std::filesystem;
+    fs::path folder = fs::temp_directory_path() / fmt::format("efsteer-apart-{}", getpid());
+    fs::create_directories(folder);
+    fs::copy_file(source_dir + "/cells/efs_buf_1.sp", folder / "efs_buf_1.sp", fs::copy_options::overwrite_existing);
+    {
+        std::ifstream in(source_dir + "/cells/efs_buf_1.toml");
+        std::ofstream out(folder / "efs_buf_1.toml");
+        out << in.rdbuf() << "\n[[apart]]\nnets = [\"AN\", \"ZX\"]\n";
+    }
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    BuildOptions options;
+    options.cells_dir = folder.string();
+    try {
+        build_cell("efs_buf_1", rules, frame, options);
+        FAIL("an apart group with an unknown net was built");
+    } catch (const std::runtime_error& error) {
+        CHECK(std::string(error.what()).find("apart group AN ZX names unknown net ZX") != std::string::npos);
+    }
+    fs::remove_all(folder);
 }

@@ -144,3 +144,91 @@ TEST_CASE("two trunks on one track keep Mn.b, and one grid step closer is unsat"
         CHECK(std::string(error.what()).find("trunks of n0 and n1") != std::string::npos);
     }
 }
+
+
+// ---- apart groups
+namespace {
+
+// Two nets over one stretch of the cell, the second OFFSET to the right. Their landings lie halfway between
+// tracks 8 and 9, so a trunk on either costs the least and one further away costs more.
+std::vector<Terminal> side_by_side(const Template& frame, Coord offset) {
+    Coord y = frame.track(8) + frame.track_pitch / 2, x0 = 4 * frame.site, x1 = 14 * frame.site;
+    return {{"n0", "left", {{x0, y}}, false, false, "upper"},
+            {"n0", "right", {{x1, y}}, false, false, "upper"},
+            {"n1", "left", {{x0 + offset, y}}, false, false, "upper"},
+            {"n1", "right", {{x1 + offset, y}}, false, false, "upper"}};
+}
+
+const std::vector<std::vector<std::string>> kApart = {{"n0", "n1"}};
+
+}  // namespace
+
+TEST_CASE("an apart group moves a trunk off the track beside the other net's") {
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    auto terminals = side_by_side(frame, 2 * frame.site);
+    Coord width    = 20 * frame.site;
+    RouteOptions exact;
+    exact.gap_percent = 0;
+
+    CellLayout free_cell, apart_cell;
+    Routing free  = route("side_by_side", terminals, {}, {}, width, rules, frame, exact, free_cell);
+    Routing apart = route("side_by_side", terminals, {}, {}, width, rules, frame, exact, apart_cell, kApart);
+    CHECK(std::abs(free.track.at("n0") - free.track.at("n1")) == 1);
+    CHECK(std::abs(apart.track.at("n0") - apart.track.at("n1")) == 2);
+    CHECK(apart.wirelength > free.wirelength);
+}
+
+TEST_CASE("apart trunks may lie two tracks apart and not one") {
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    Coord grid     = rules.grid();
+    auto terminals = side_by_side(frame, 2 * frame.site);
+    Coord width    = 20 * frame.site;
+
+    // bands that leave the trunk tracks from 8 to LAST, and room for the stubs below track 8
+    auto tracks_to = [&](int last) {
+        Template narrow  = frame;
+        narrow.band_low  = narrow.track(7) - narrow.bias_width / 2 + grid;
+        narrow.band_vdd0 = narrow.track(last + 1) - narrow.bias_width / 2 - grid;
+        return narrow;
+    };
+    Template three = tracks_to(10), two = tracks_to(9);
+    REQUIRE(three.trunk_tracks() == std::vector<int>{8, 9, 10});
+    REQUIRE(two.trunk_tracks() == std::vector<int>{8, 9});
+
+    CellLayout cell;
+    Routing routing = route("two_apart", terminals, {}, {}, width, rules, three, RouteOptions{}, cell, kApart);
+    CHECK(std::abs(routing.track.at("n0") - routing.track.at("n1")) == 2);
+
+    CellLayout adjacent;
+    CHECK_NOTHROW(route("one_apart", terminals, {}, {}, width, rules, two, RouteOptions{}, adjacent));
+    try {
+        route("one_apart", terminals, {}, {}, width, rules, two, RouteOptions{}, adjacent, kApart);
+        FAIL("apart trunks on adjacent tracks were routed");
+    } catch (const RouteError& error) {
+        CHECK(std::string(error.what()).find("apart n0 n1: trunks") != std::string::npos);
+    }
+}
+
+TEST_CASE("apart stubs keep two Metal2 tracks, and one grid step closer is unsat naming the group") {
+    Rules rules    = kit_rules();
+    Template frame = Template::derive(rules);
+    Coord width    = 20 * frame.site, limit = RouteOptions{}.apart_tracks * frame.site;
+
+    // landings at one height, so that stubs of the two nets always overlap in y
+    CellLayout cell;
+    CHECK_NOTHROW(route("stubs_apart", side_by_side(frame, limit), {}, {}, width, rules, frame, RouteOptions{}, cell, kApart));
+
+    CellLayout closer;
+    auto terminals = side_by_side(frame, limit - rules.grid());
+    CHECK_NOTHROW(route("stubs_close", terminals, {}, {}, width, rules, frame, RouteOptions{}, closer));
+    try {
+        route("stubs_close", terminals, {}, {}, width, rules, frame, RouteOptions{}, closer, kApart);
+        FAIL("apart stubs closer than two Metal2 tracks were routed");
+    } catch (const RouteError& error) {
+        std::string message = error.what();
+        CHECK(message.find("stubs_close: routing is unsat") != std::string::npos);
+        CHECK(message.find("apart n0 n1: Metal2 of n0") != std::string::npos);
+    }
+}
