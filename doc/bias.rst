@@ -17,16 +17,18 @@ The cell contains five parts.
   the diode-connected device XNM, which has the size of a cell tail. Its gate
   is VBN. The segments only separate the IREF pin from VBN, and they lift the
   IREF pin 0.14 to 0.25 V above VBN (section 4).
-* Replica. XNS, XN0, XN1 and XP1 copy one half of a two-level cell at full
-  steering: a tail on VBN, a lower and an upper pair device with their gates at
-  VDD, and one load on VRFP. The replica output is the net ``rep``.
+* Replica. XNS, XN0, XN1, XP1 and XP3 copy one half of a two-level cell at
+  full steering: a tail on VBN, a lower and an upper pair device with their
+  gates at VDD, and one load, XP1 on VRFP in parallel with XP3 whose gate is
+  at VSS. The replica output is the net ``rep``.
 * Reference. Six equal rhigh segments (XR1 to XR6) divide VDD. The tap between
   the second and the third segment from VDD gives VREF = 2/3 VDD, so the
-  target swing is VDD/3. The divider draws about 24 uA at 1.20 V.
+  target swing is VDD/3. The segments are 1 um wide, so the divider draws
+  about twice the 24 uA of the first revision.
 * Amplifier. A symmetrical current-mirror OTA with an NMOS input pair (XNI1,
   XNI2) and a tail on VBN (XNA) drives VRFP. Its output stage (XPO2, XNO)
-  still sinks current with VRFP at 0.10 V. The PMOS mirror XPD2 to XPO2 and
-  the NMOS mirror XND to XNO scale the pair current by 1/2 at the output.
+  sinks current with VRFP near its low end. The PMOS mirror XPD2 to XPO2 and
+  the NMOS mirror XND to XNO are 1:1.
 * Decoupling. XCP is a PMOS capacitor from VRFP to VDD, and XCN is an NMOS
   capacitor from VBN to VSS.
 
@@ -77,9 +79,12 @@ The ports are listed below in the order of the subcircuit.
 3. Devices
 ==========
 
-The device sizes below are the defaults of ``cells/efs_bias.sp``. W is the
-total width, and every finger width is a multiple of 10 nm that fits its row of
-the template. Each rhigh segment is 0.5 um wide with its body at VSS.
+The device sizes below are the defaults of ``cells/efs_bias.sp``, written by
+``efsteer size efs_bias`` (doc/sizing.rst) except the mirror feed, the
+divider length and XCN, which the search does not move. W is the total width,
+and every finger width is a multiple of 10 nm that fits its row of the
+template. The replica's devices take the sizes of the matching devices of
+efs_buf_1, and a unit test holds the two schematics to one value.
 
 .. list-table::
    :header-rows: 1
@@ -102,100 +107,107 @@ the template. Each rhigh segment is 0.5 um wide with its body at VSS.
    * - XNM
      - mirror diode
      - sg13_lv_nmos
-     - 8
-     - 0.5
-     - 10
+     - 20
+     - 1
+     - 25
      - tail
    * - XNS
      - replica tail
      - sg13_lv_nmos
-     - 8
-     - 0.5
-     - 10
+     - 20
+     - 1
+     - 25
      - tail
    * - XN0
      - replica lower device
      - sg13_lv_nmos
-     - 4
+     - 6
      - 0.13
-     - 8
+     - 12
      - lower
    * - XN1
      - replica upper device
      - sg13_lv_nmos
-     - 4
+     - 3
      - 0.13
-     - 8
+     - 6
      - upper
    * - XP1
-     - replica load
+     - replica load on VRFP
+     - sg13_lv_pmos
+     - 2
+     - 0.5
+     - 4
+     - load
+   * - XP3
+     - replica load, gate at VSS
      - sg13_lv_pmos
      - 1
-     - 0.13
+     - 1
      - 2
      - load
    * - XR1 to XR6
      - divider
      - rhigh
-     - 0.5
+     - 1
      - 2.7
      -
      - res
    * - XNA
      - OTA tail
      - sg13_lv_nmos
-     - 1
-     - 0.5
      - 2
+     - 0.5
+     - 4
      - tail
    * - XNI1, XNI2
      - OTA input pair
      - sg13_lv_nmos
-     - 0.7
-     - 0.5
-     - 2
+     - 6
+     - 1
+     - 12
      - lower
    * - XPD1, XPD2
      - OTA PMOS diodes
      - sg13_lv_pmos
-     - 1
-     - 0.5
      - 2
+     - 0.5
+     - 4
      - load
    * - XPO1
      - OTA PMOS mirror to XND
      - sg13_lv_pmos
-     - 1
-     - 0.5
      - 2
+     - 0.5
+     - 4
      - load
    * - XPO2
      - OTA output, pull-up
      - sg13_lv_pmos
+     - 2
      - 0.5
-     - 0.5
-     - 1
+     - 4
      - load
    * - XND
      - OTA NMOS diode
      - sg13_lv_nmos
-     - 1
-     - 0.5
+     - 4
      - 2
+     - 5
      - tail
    * - XNO
      - OTA output, pull-down
      - sg13_lv_nmos
-     - 0.5
-     - 0.5
-     - 1
+     - 4
+     - 2
+     - 5
      - tail
    * - XCP
      - VRFP capacitor
      - sg13_lv_pmos
-     - 8
+     - 24
      - 4
-     - 10
+     - 30
      - load
    * - XCN
      - VBN capacitor
@@ -205,23 +217,17 @@ the template. Each rhigh segment is 0.5 um wide with its body at VSS.
      - 5
      - tail
 
-By the device ratios, the OTA tail carries 1/8 of IREF (6.25 uA). Each output
-device then carries about 1.6 uA in balance, and the output sources or sinks
-up to about 3.1 uA when the pair is fully steered. These three currents follow
-from the widths of the table above and were not simulated. The capacitance on
-VRFP is given in section 5.
+The OTA's output mirrors are 1:1 (XPO2 as XPD2, XNO as XND), so the output
+sources or sinks up to the OTA tail current. By the device ratios the OTA
+tail carries about 1/10 of IREF (W/L 4 against 20); this follows from the
+widths and was not simulated. The cell draws 113.0 uA at tt and 106.2 uA at
+ss without IREF (row bias_supply).
 
-The decoupling and the OTA currents were chosen together in short ngspice runs
-of the schematic. A larger OTA current shortens settling but moves the
-unity-gain frequency towards the replica and mirror poles. The phase margin at
--40 C and 1.32 V with one tail therefore bounds the OTA current from above,
-and settling with 64 tails at ss bounds it from below.
+.. note::
 
-The OTA input pair is 0.7 um by 0.5 um with 2 fingers, in place of the former
-2 um by 0.5 um with 4 fingers. Each device is one unit in the lower row. The
-smaller pair has a lower gm at the same current and loads the replica output
-less, so the unity-gain frequency of the loop falls and the phase margin rises
-(section 5). The decoupling and the OTA currents are unchanged.
+   Sections 4 to 8 give the figures of the first revision of the cell, with a
+   single PMOS load and the smaller amplifier (commits d301947 and 8942ebb).
+   The figures of the re-sized cell are in section 10.
 
 4. Operating point
 ==================
@@ -1064,3 +1070,62 @@ below remain open.
 * The divider taps other than VREF carry no label in the layout, so the
   start-up bench reads the divider of the extracted netlist in two groups
   (section 7.1) and cannot show one segment on its own.
+
+10. Re-sized cell
+=================
+
+The figures below come from ``signoff run signoff/efsteer.toml`` at commit
+a5dcd6b on this machine, on the extracted netlists, over tt_1p20V_25C and
+ss_1p08V_125C and each row's sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 36 20
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+   * - bias_vbn
+     - 0.367 V
+     - tt
+     - 0.35 to 0.65 V
+   * - bias_vrfp
+     - 0.191 and 0.652 V
+     - ss, 125 C, 1.08 V; tt, -40 C, 1.32 V
+     - 0.12 to 0.70 V
+   * - bias_supply
+     - 113.0 uA
+     - tt
+     - 200 uA or less
+   * - bias_phase_margin
+     - 60.38 degrees
+     - ss, one tail, -40 C, 1.08 V
+     - 60 degrees or more
+   * - bias_settle
+     - 367.0 ns
+     - ss, 64 tails, -40 C, 1.32 V
+     - 200 ns or less (not met)
+   * - bias_settle_end
+     - 0.0002 %
+     - ss, one tail, 125 C, 1.08 V
+     - -1 to 1 %
+   * - bias_startup_vbn
+     - 0.324 V
+     - tt, 64 tails, 125 C
+     - 0.35 to 0.65 V (not met)
+   * - bias_startup_vrfp
+     - 0.191 and 0.497 V
+     - ss, one tail, 125 C; tt, 64 tails, -40 C
+     - 0.12 to 0.70 V
+   * - bias_startup_settle
+     - 347.2 ns
+     - ss, 64 tails, 125 C
+     - 200 ns or less (not met)
+
+Settling with 64 tails is slower than before, because the trimmed loads are
+larger (2 by 0.5 um against 1 by 0.13 um) and load VRFP more, and because the
+loop has the least gain where the trimmed loads carry the least current.
+VBN at 125 C falls below 0.35 V because of the wider tail. The three rows
+stand in ``signoff/pending`` (doc/sizing.rst sections 5 and 7).
+

@@ -100,10 +100,11 @@ error names the clashing constraints from an unsat core, apart groups first.
 
 Placement and routing run under a z3 resource count (``rlimit``), never a
 time-out. unsat, unknown or an exhausted count stops the build with the
-cell's name. The counts below were printed by ``build/efsteer cells`` in
-``.ci/run`` on a clean clone of commit c4481c4. The defaults, set from this
-use, are 2,000,000 for placement and 400,000,000 for routing
-(doc/tunables.rst).
+cell's name. The routing count covers each net routed alone and the whole
+cell. The counts below were printed by ``build/efsteer cells efs_buf_1
+efs_bias --out build`` at commit a5dcd6b, with the sizes that
+``efsteer size efs_bias`` wrote (doc/sizing.rst). The defaults, set from earlier use, are 2,000,000 for
+placement and 400,000,000 for routing (doc/tunables.rst).
 
 .. list-table::
    :header-rows: 1
@@ -114,17 +115,17 @@ use, are 2,000,000 for placement and 400,000,000 for routing
      - Placement rlimit used
      - Routing rlimit used
    * - efs_bias
-     - 116
-     - 55.68
-     - 79,707
-     - 91,995,200
+     - 326
+     - 156.48
+     - 1,060,845
+     - 25,446,132
    * - efs_buf_1
-     - 22
-     - 10.56
-     - 40,248
-     - 39,291,168
+     - 75
+     - 36.00
+     - 266,665
+     - 62,420,818
 
-The routing count of efs_bias grows steeply with the number of candidate
-landings. Each stub therefore keeps at most six landings on its own metal,
-and a gate bar may stretch three sites beyond its ends. Both bounds are
-router options (doc/tunables.rst).
+The routing count grows steeply with the number of candidate landings. Each
+stub therefore keeps at most six landings on its own metal, and a gate bar
+may stretch four sites beyond its ends. Both bounds are router options
+(doc/tunables.rst).

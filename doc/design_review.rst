@@ -629,3 +629,198 @@ project's own rows of ``signoff/efsteer.toml``; the others are locked.
      - ss, 64 tails, -40 C
      - 200 ns or less
      - met
+
+7. Plan review, revision 3, and the first cells' faults
+========================================================
+
+Revision 3 of the plan changed the load, the sizing targets, the slow
+corner's passive models and the routed block after the first two cells were
+measured, and its review (findings R18 to R24 of the plan's design review,
+section 3) is kept below with two faults of the first cells that the issue
+of the sizing step named. Figures of this section name the run that made
+them. The search runs are those of ``build/efsteer size efs_bias`` listed
+in doc/sizing.rst section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - The first efs_buf_1 had a PMOS load near the edge of saturation. Its
+       current hardly moves with its drop, so a small difference between the
+       tail current and the replica's current became a large swing error:
+       worst of 30 samples +66.1 %, 17 outside 15 %, on the extracted
+       netlist. More area did not cure it.
+     - serious
+     - Each output has a second PMOS with its gate at VSS (XP3, XP4) beside
+       the trimmed load at VRFP (XP1, XP2), in the cells and in the replica.
+       The tail, the loads and the amplifier are sized by ``efsteer size``
+       with a target on the swing-error sigma (doc/sizing.rst).
+     - Row buf_swing_mismatch; target swing_sigma of the search and its
+       confirmation on a second seed set.
+   * - L2
+     - AN switches opposite to Z (and A opposite to ZN). On the first layout
+       2.3 fF between AN and Z, multiplied by the stage gain, cost more delay
+       than all other wiring: FO4 on the schematic with the first layout's
+       capacitors copied in rose from 187 to 308 ps.
+     - serious
+     - Opposite-phase nets are kept apart by the router (``[[apart]]`` groups
+       of the cell description, doc/cells.rst), and the sizing step copies
+       the extracted coupling capacitors as couplings, not as capacitors to
+       ground.
+     - Router unit tests of the groups; row buf_delay_bound on the extracted
+       netlist.
+   * - R18
+     - With rhigh beside the load, the replica needs VRFP from 0.117 V (ss,
+       wcs, -40 C, 1.08 V, IREF 2 % high) to 0.79 V (bcs, 125 C, 1.32 V),
+       outside 0.12 to 0.70 V.
+     - serious
+     - No resistor in the load (L1, and A1 of section 8). The search holds
+       VRFP within 0.12 to 0.70 V over both MOS corners, bcs and wcs
+       resistors, IREF 5 % either way, -40 and 125 C and 1.08 and 1.32 V.
+     - Target vrfp_window of the search; row bias_vrfp.
+   * - R19
+     - A sigma of 7.2 % passes all 30 of signoff's samples with a
+       probability of about 0.32.
+     - serious
+     - Target swing_sigma: 5 % or less over 40 samples (seeds 1001 upward),
+       and the pick again on seeds 2001 upward.
+     - Row buf_swing_mismatch; the report's sigma and confirmation.
+   * - R20
+     - FO4 rises from 122 to 273 ps between 2 and 32 fF of wire per output,
+       and the first layout added about 28 fF, so a point sized with 2 fF
+       misses the 200 ps bound after extraction.
+     - serious
+     - The allowance is the last extraction's capacitors, coupling kept
+       (doc/sizing.rst section 1). The first search of the new circuit ran
+       without one, since no layout of it existed; section 6 of
+       doc/sizing.rst gives the passes.
+     - Row buf_delay_bound on the extracted netlist.
+   * - R21
+     - Faults that rebuild the whole tool, more cells and the block would
+       take CI on 2 cores past 60 minutes.
+     - serious
+     - The sizing search stays out of CI; only its unit tests run there, on
+       stand-in cells. The planted fault still rebuilds the whole tool, which
+       is left open.
+     - CI time of each landing on 2 cores (section 6).
+   * - R22
+     - With the new load the gain from VRFP to the replica output falls to
+       about 0.4 to 2.1, so the old decoupling settles about four times
+       slower.
+     - minor
+     - The decoupling (``wcp``) and the amplifier's sizes are parameters of
+       the search, with the phase margin row at 65 degrees and the settling
+       rows at 180 ns as targets.
+     - Rows bias_phase_margin, bias_settle, bias_startup_settle.
+
+8. Review of the load amendment
+===============================
+
+The load of L1 and the sizing step amend plan sections 2.1, 2.5 and 2.7 (the
+plan had proposed rhigh or rppd beside the load). A review whose only input
+was the requirements, the plan, the locked specification, the issue and a
+description of the amendment worked the cases below by hand and with
+ngspice runs of stand-ins (an ideal or a rebuilt amplifier, provisional
+sizes, nothing extracted). Its figures are those of the stand-ins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 50
+
+   * - No.
+     - Case
+     - Severity
+     - Outcome
+   * - A1
+     - The gate of XP3/XP4 sees the whole supply, so their current spreads
+       2.5 to 1 over the sweep, close to the rhigh they replace. Provisional
+       sizes needed VRFP from 0.097 to 0.780 V, and every point tried by hand
+       that met the window had a sigma above 5 %.
+     - serious
+     - The search holds the window and the sigma on the same points, and
+       its grid reaches tails of 28 um and loads of 3 um. Section 5 of
+       doc/sizing.rst gives the outcome.
+   * - A2
+     - At the low end of VRFP the amplifier's output NMOS leaves saturation,
+       and the replica settles with a swing error of +10 to +34 % at ss,
+       125 C and 1.08 V (rebuilt amplifier).
+     - serious
+     - bias_dc prints ``loop_error_pct`` (replica output less VREF, as a
+       share of the swing), and the search holds it within 3 % over the
+       window's sweep. The amplifier's output mirrors are now 1:1, and its
+       lengths and widths are search parameters. The review's 1 % is not
+       met by this amplifier (doc/sizing.rst section 3).
+   * - A3
+     - The allowance from the first layout carries the AN to Z coupling that
+       the new routing removes, and has no nets of XP3/XP4, so a search with
+       it sizes against a layout that will not exist. XP3's channel on the
+       output costs delay.
+     - serious
+     - The first search ran without an allowance, the cells were drawn and
+       extracted, and the FO4 after extraction is judged by signoff; the
+       passes are in doc/sizing.rst section 6. The length of XP3/XP4 is a
+       search parameter.
+   * - A4
+     - A sigma of 5 % over 40 samples has a standard error of about 0.56 %,
+       and a search that compares candidates on one seed set picks points
+       that are low by chance.
+     - serious
+     - The pick is run again on seeds 2001 upward, disjoint from the
+       search's and from signoff's, and the report gives both. The target
+       stays the plan's sigma; the review's bound on mean plus three sigma is
+       not adopted.
+   * - A5
+     - Tail, loads, pair and lower device are shared by every cell through
+       efs_bias, but a search per cell could move them.
+     - serious
+     - The search of these sizes lives in efs_bias and writes efs_buf_1; a
+       unit test holds every shared default to one value in both
+       schematics. A later cell's search must leave them alone.
+   * - A6
+     - The rail-offset row depends on how the 10 mV is split: 5 and 5 mV
+       gave -9.4 % at tt, all on VSS -21.5 %, all on VDD +6.3 %.
+     - serious
+     - Open, with S1 of section 5. buf_dc prints ``swing_error_vss_pct`` and
+       ``swing_error_vdd_pct`` for the one-sided cases, and no row judges
+       them. The strap pitch of the routed block must bound the VSS drop
+       (``library:block:routed``).
+   * - A7
+     - With a unit tail in the amplifier the bias cell would draw about
+       237 uA against the 200 uA row.
+     - minor
+     - The amplifier's tail is XNA (1/0.5 um on VBN, a few uA), and the
+       search holds bias_supply at 180 uA or less.
+   * - A8
+     - 64 larger tails put about 6.6 pF on VBN, so VBN settles in 77 ns at
+       ss and 125 C against 22 ns before.
+     - minor
+     - The settling and start-up rows at 64 tails are search targets.
+   * - A9
+     - Twenty fingers of 1 um make the tail about 28 um long, and 16 um in
+       19 fingers is off the 10 nm grid.
+     - minor
+     - The area comes from the generator's placement, and finger counts put
+       every finger on the grid.
+   * - A10
+     - Z to ZN and A to AN couple in opposite phase too, and Metal1 branches
+       and crossings are not covered.
+     - minor
+     - Open. The groups drawn are (AN, Z) and (A, ZN), on Metal3 trunks and
+       Metal2 stubs (doc/cells.rst). Z to ZN, A to AN, Metal1 branches and
+       crossings are left to the extracted coupling, which the FO4 row
+       judges. On the provisional sizes the groups cut the extracted AN to Z
+       coupling from 0.73 to 0.21 fF, but A to ZN rose from 0.48 to 0.97 fF:
+       A's trunk runs two tracks from ZN's over about 9 um and over ZN's
+       drain pads, which the rule allows.
+   * - A11
+     - The gates of XP3/XP4 need a VSS path into the load row, and a gate
+       tied straight to a rail is a charged-device hazard in some flows.
+     - minor
+     - The router takes VSS to the gate from the tail row's source columns.
+       The gates are tied directly; no tie cell is used.

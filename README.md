@@ -17,13 +17,18 @@ The cells of this release are listed below.
 ## Status
 
 Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs
-and rebuilt at tt_1p20V_25C and ss_1p08V_125C, and every efs_bias row of the
-specification. efs_buf_1 misses the 30-sample swing mismatch row and the
-200 ps bound on its FO4 delay, both of which wait for the sizing step.
-`signoff/pending` lists these and every cell, block and study of the library
-not yet built, each with its reason. The pages under `doc/` give the
-template, the generator, the characterisation, the cells' figures, the
-tunables, two studies and the design review table.
+and rebuilt at tt_1p20V_25C and ss_1p08V_125C. Their sizes are written by
+`efsteer size efs_bias`, which sizes the half cell that every cell shares
+together with the bias cell; no point of its grid met every target, and the
+best point is drawn. Against the first hand sizes, the 30-sample swing
+mismatch improved from 17 samples outside 15 % to one (+15.94 %), and the
+FO4 delay from 290 to 241 ps, at 3.4 times the buffer's area. The rows
+buf_swing_mismatch, buf_delay_bound, bias_settle, bias_startup_settle and
+bias_startup_vbn are not met. `signoff/pending` lists these and every cell,
+block and study of the library not yet built, each with its reason. The pages
+under `doc/` give the template, the generator, the sizing step, the
+characterisation, the cells' figures, the tunables, two studies and the
+design review table.
 
 ## Commands
 
