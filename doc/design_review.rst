@@ -636,10 +636,9 @@ project's own rows of ``signoff/efsteer.toml``; the others are locked.
 Revision 3 of the plan changed the load, the sizing targets, the slow
 corner's passive models and the routed block after the first two cells were
 measured, and its review (findings R18 to R24 of the plan's design review,
-section 3) is kept below with two faults of the first cells that the issue
-of the sizing step named. Figures of this section name the run that made
-them. The search runs are those of ``build/efsteer size efs_bias`` listed
-in doc/sizing.rst section 4.
+section 3) is kept below with two faults of the first cells. Figures of
+this section name the run that made them. The search runs are those of
+``build/efsteer size efs_bias`` listed in doc/sizing.rst section 4.
 
 .. list-table::
    :header-rows: 1
@@ -724,8 +723,8 @@ in doc/sizing.rst section 4.
 
 The load of L1 and the sizing step amend plan sections 2.1, 2.5 and 2.7 (the
 plan had proposed rhigh or rppd beside the load). A review whose only input
-was the requirements, the plan, the locked specification, the issue and a
-description of the amendment worked the cases below by hand and with
+was the requirements, the plan, the locked specification, the request for
+the sizing step and a description of the amendment worked the cases below with hand calculations and
 ngspice runs of stand-ins (an ideal or a rebuilt amplifier, provisional
 sizes, nothing extracted). Its figures are those of the stand-ins.
 
@@ -740,8 +739,8 @@ sizes, nothing extracted). Its figures are those of the stand-ins.
    * - A1
      - The gate of XP3/XP4 sees the whole supply, so their current spreads
        2.5 to 1 over the sweep, close to the rhigh they replace. Provisional
-       sizes needed VRFP from 0.097 to 0.780 V, and every point tried by hand
-       that met the window had a sigma above 5 %.
+       sizes needed VRFP from 0.097 to 0.780 V, and every point tried outside
+       the search that met the window had a sigma above 5 %.
      - serious
      - The search holds the window and the sigma on the same points, and
        its grid reaches tails of 28 um and loads of 3 um. Section 5 of

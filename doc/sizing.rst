@@ -267,7 +267,7 @@ for 1 %.
 The passes below were run on the schematic without a wiring allowance
 (``--no-wire``), since no layout of the new circuit existed (section 6).
 Each ran with ``-j 7`` on this machine. Passes 1 to 4 ended at a point that
-no neighbour beat, and pass 5 was stopped by hand after 135 candidates;
+no neighbour beat, and pass 5 was ended from outside after 135 candidates;
 none of the 24 candidates after its best one (the 111th) beat it. The runs are
 the ngspice runs each pass printed; the core-seconds of a pass are in its
 report only, and only the last report is kept.
@@ -308,7 +308,7 @@ report only, and only the last report is kept.
      - ``--resume``; the amplifier's tail (``wot``) added to the grid
      - 135
      - 5555
-     - bias_settle 330.6 ns, stopped by hand
+     - bias_settle 330.6 ns, ended from outside
    * - 6
      - ``--resume --runs 131 --write --write-best`` at pass 5's best point
      - 1
@@ -407,7 +407,7 @@ figures are the report's.
      - 200
 
 The extracted FO4 delay is 1.54 times the schematic's at ss, beyond the
-1.3 times that the issue asks. The next pass of the search takes this
+project's bound of 1.3 times. The next pass of the search takes this
 extraction as its allowance (the default, without ``--no-wire``), and its
 FO4 target then judges the wiring as drawn. That pass is not yet run, and
 ``library:sizing:efsteer_size`` keeps it open.
