@@ -19,9 +19,7 @@ namespace efsteer::sizing {
 
 namespace fs = std::filesystem;
 
-namespace {
-
-std::string slurp(const std::string& path, const std::string& what) {
+std::string read_file(const std::string& path, const std::string& what) {
     std::ifstream in(path);
     if (!in) throw Error(fmt::format("{} {} is missing", what, path));
     std::stringstream text;
@@ -29,16 +27,18 @@ std::string slurp(const std::string& path, const std::string& what) {
     return text.str();
 }
 
+std::string from_root(const std::string& root, const std::string& path) {
+    return fs::path(path).is_absolute() ? path : (fs::path(root) / path).lexically_normal().string();
+}
+
+namespace {
+
 toml::table parse(const std::string& path, const std::string& what) {
     try {
-        return toml::parse(slurp(path, what), path);
+        return toml::parse(read_file(path, what), path);
     } catch (const toml::parse_error& error) {
         throw Error(fmt::format("cannot read {}: {}", path, error.description()));
     }
-}
-
-std::string under(const std::string& root, const std::string& path) {
-    return fs::path(path).is_absolute() ? path : (fs::path(root) / path).lexically_normal().string();
 }
 
 // A TOML scalar as SPICE text, or nothing for other nodes
@@ -165,7 +165,7 @@ Config read_config(const std::string& config, const std::string& root) {
     std::set<std::string> seen;
     std::function<void(const std::string&)> read = [&](const std::string& path) {
         if (!seen.insert(path).second) return;
-        std::string full  = under(root, path);
+        std::string full  = from_root(root, path);
         toml::table table = parse(full, "signoff configuration");
         Reader reader(full, "");
 

@@ -31,18 +31,6 @@ std::string lower(std::string text) {
     return text;
 }
 
-std::string under(const std::string& root, const std::string& path) {
-    return fs::path(path).is_absolute() ? path : (fs::path(root) / path).lexically_normal().string();
-}
-
-std::string slurp(const std::string& path, const std::string& what) {
-    std::ifstream in(path);
-    if (!in) throw Error(fmt::format("{} {} is missing", what, path));
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 void spill(const std::string& path, const std::string& text) {
     fs::create_directories(fs::path(path).parent_path());
     std::ofstream out(path, std::ios::binary);
@@ -358,7 +346,7 @@ Outcome size_cell(const Options& options) {
     context.frame   = Template::derive(context.rules);
 
     // description
-    context.cells_dir = under(options.root, options.cells);
+    context.cells_dir = from_root(options.root, options.cells);
     context.spec      = read_size_spec(context.cells_dir, options.cell, context.config, row_bounds(context.rules, context.frame));
     const SizeSpec& spec = context.spec;
     context.description  = read_cell_spec(fmt::format("{}/{}.toml", context.cells_dir, spec.cell));
@@ -379,8 +367,8 @@ Outcome size_cell(const Options& options) {
     std::map<std::string, Schematic> schematics;
     for (const auto& target : spec.targets) {
         if (context.bodies.count(target.bench)) continue;
-        std::string deck              = under(options.root, context.config.benches.at(target.bench));
-        context.bodies[target.bench]  = bench_body(slurp(deck, "bench deck"), deck);
+        std::string deck              = from_root(options.root, context.config.benches.at(target.bench));
+        context.bodies[target.bench]  = bench_body(read_file(deck, "bench deck"), deck);
         std::set<std::string> held;
         std::vector<std::string> todo = instantiated(context.bodies[target.bench]);
         while (!todo.empty()) {
@@ -411,10 +399,10 @@ Outcome size_cell(const Options& options) {
     if (options.wire)
         for (const auto& cell : wired) {
             if (!schematics.count(cell)) schematics[cell] = schematic_of(context.cells_dir, cell, {});
-            context.wiring[cell] = read_wiring(fmt::format("{}/{}.spice", under(options.root, options.extracted), cell), schematics[cell]);
+            context.wiring[cell] = read_wiring(fmt::format("{}/{}.spice", from_root(options.root, options.extracted), cell), schematics[cell]);
         }
 
-    context.folder = fmt::format("{}/{}", under(options.root, options.out), spec.cell);
+    context.folder = fmt::format("{}/{}", from_root(options.root, options.out), spec.cell);
     fs::remove_all(context.folder);
     fs::create_directories(context.folder);
     Engine engine(context);
@@ -459,19 +447,19 @@ Outcome size_cell(const Options& options) {
     report.core_seconds = outcome.core_seconds;
     report.commit       = commit;
     outcome.report      = report_text(report);
-    spill(fmt::format("{}/{}.txt", under(options.root, options.reports), spec.cell), outcome.report);
+    spill(fmt::format("{}/{}.txt", from_root(options.root, options.reports), spec.cell), outcome.report);
     spill(fmt::format("{}/report.txt", context.folder), outcome.report);
 
     // schematics and benches, with a generated line that says what the point missed
     auto write_point = [&](const std::string& line) {
         for (const auto& cell : spec.write) {
             std::string path = fmt::format("{}/{}.sp", context.cells_dir, cell);
-            spill(path, rewrite_defaults(slurp(path, "schematic"), outcome.chosen.at(cell), line, path));
+            spill(path, rewrite_defaults(read_file(path, "schematic"), outcome.chosen.at(cell), line, path));
             print(fmt::format("wrote {}", path));
         }
         for (const auto& [bench, values] : bench_values(spec, pick.point)) {
-            std::string path = under(options.root, context.config.benches.at(bench));
-            spill(path, rewrite_params(slurp(path, "bench deck"), values, path));
+            std::string path = from_root(options.root, context.config.benches.at(bench));
+            spill(path, rewrite_params(read_file(path, "bench deck"), values, path));
             print(fmt::format("wrote {}", path));
         }
     };
@@ -509,7 +497,7 @@ Outcome size_cell(const Options& options) {
                               !result.evaluated ? "not run" : result.passed ? "met" : "missed"));
         }
         outcome.report += lines;
-        spill(fmt::format("{}/{}.txt", under(options.root, options.reports), spec.cell), outcome.report);
+        spill(fmt::format("{}/{}.txt", from_root(options.root, options.reports), spec.cell), outcome.report);
         spill(fmt::format("{}/report.txt", context.folder), outcome.report);
     }
 

@@ -57,6 +57,33 @@ std::vector<std::string> statements(const std::string& text) {
     return lines;
 }
 
+// RAW with the value of every NAME=VALUE token whose name VALUES holds replaced, spacing kept; SEEN counts them
+std::string replace_values(const std::string& raw, const std::map<std::string, std::string>& values,
+                           std::map<std::string, int>& seen) {
+    std::string out;
+    std::size_t at = 0;
+    while (at < raw.size()) {
+        if (std::isspace(static_cast<unsigned char>(raw[at]))) {
+            out += raw[at++];
+            continue;
+        }
+        std::size_t end = at;
+        while (end < raw.size() && !std::isspace(static_cast<unsigned char>(raw[end]))) ++end;
+        std::string token = raw.substr(at, end - at);
+        auto equals       = token.find('=');
+        if (equals != std::string::npos && equals > 0) {
+            auto value = values.find(token.substr(0, equals));
+            if (value != values.end()) {
+                token = token.substr(0, equals + 1) + value->second;
+                ++seen[value->first];
+            }
+        }
+        out += token;
+        at = end;
+    }
+    return out;
+}
+
 // Lines with their endings, so that joining them gives the text back
 std::vector<std::string> raw_lines(const std::string& text) {
     std::vector<std::string> lines;
@@ -271,31 +298,7 @@ std::string rewrite_defaults(const std::string& text, const std::map<std::string
 
     // values replaced token by token, spacing kept
     std::map<std::string, int> seen;
-    for (auto index : statement) {
-        std::string& raw = lines[index];
-        std::string out;
-        std::size_t at = 0;
-        while (at < raw.size()) {
-            if (std::isspace(static_cast<unsigned char>(raw[at]))) {
-                out += raw[at++];
-                continue;
-            }
-            std::size_t end = at;
-            while (end < raw.size() && !std::isspace(static_cast<unsigned char>(raw[end]))) ++end;
-            std::string token = raw.substr(at, end - at);
-            auto equals       = token.find('=');
-            if (equals != std::string::npos && equals > 0) {
-                auto value = values.find(token.substr(0, equals));
-                if (value != values.end()) {
-                    token = token.substr(0, equals + 1) + value->second;
-                    ++seen[value->first];
-                }
-            }
-            out += token;
-            at = end;
-        }
-        raw = out;
-    }
+    for (auto index : statement) lines[index] = replace_values(lines[index], values, seen);
     for (const auto& [name, value] : values)
         if (seen[name] != 1)
             throw Error(fmt::format("{}: the .subckt line holds default {} {} times, not once", where, name, seen[name]));
@@ -316,30 +319,7 @@ std::string rewrite_params(const std::string& text, const std::map<std::string, 
     std::string result;
     for (auto raw : raw_lines(text)) {
         auto words = words_of(raw);
-        if (!words.empty() && lower(words[0]) == ".param") {
-            std::string out;
-            std::size_t at = 0;
-            while (at < raw.size()) {
-                if (std::isspace(static_cast<unsigned char>(raw[at]))) {
-                    out += raw[at++];
-                    continue;
-                }
-                std::size_t end = at;
-                while (end < raw.size() && !std::isspace(static_cast<unsigned char>(raw[end]))) ++end;
-                std::string token = raw.substr(at, end - at);
-                auto equals       = token.find('=');
-                if (equals != std::string::npos && equals > 0) {
-                    auto value = values.find(token.substr(0, equals));
-                    if (value != values.end()) {
-                        token = token.substr(0, equals + 1) + value->second;
-                        ++seen[value->first];
-                    }
-                }
-                out += token;
-                at = end;
-            }
-            raw = out;
-        }
+        if (!words.empty() && lower(words[0]) == ".param") raw = replace_values(raw, values, seen);
         result += raw;
     }
     for (const auto& [name, value] : values)

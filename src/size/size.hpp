@@ -30,6 +30,15 @@ struct Unmet : Error {
 };
 
 // ---------------------------------------------------------------------------
+// Files
+// ---------------------------------------------------------------------------
+// The text of PATH; a missing file fails with WHAT named.
+std::string read_file(const std::string& path, const std::string& what);
+
+// PATH under ROOT unless it is absolute.
+std::string from_root(const std::string& root, const std::string& path);
+
+// ---------------------------------------------------------------------------
 // Signoff configuration
 // ---------------------------------------------------------------------------
 struct AtKey {
