@@ -508,7 +508,9 @@ are covered by section 4.
 The figures below are the worst values of ``signoff run signoff/efsteer.toml``
 in ``.ci/run`` on a clean clone of commit c4481c4, pinned to two cores, on
 the extracted netlists of the committed layouts, over tt_1p20V_25C and
-ss_1p08V_125C and each row's sweep. The rows from bias_settle_end on are the
+ss_1p08V_125C and each row's sweep. They are the figures of the first hand sizes; those
+of the re-sized cells are in doc/buffer.rst section 4 and doc/bias.rst
+section 10. The rows from bias_settle_end on are the
 project's own rows of ``signoff/efsteer.toml``; the others are locked.
 
 .. list-table::

@@ -61,7 +61,9 @@ After the pick, the sampled targets are run once more on a second seed set
 The first point is a half cell designed by the square law. Its inputs are
 given in ``[size.first]``: the tail current (50 uA), the share of the load
 current that the fixed load carries at the full swing (0.5), and the gate
-voltage of the trimmed load at tt (0.41 V, the middle of the VRFP window).
+voltage of the trimmed load at tt. The description of efs_bias gives 0.45 V;
+the worked values below take 0.41 V, the middle of the VRFP window, which
+the first passes used (section 4).
 The goals are taken from the targets with their margins: the gain, the VSR,
 the noise margin, the tail headroom and the swing-error sigma. The swing is
 VDD/3 at the typical corner.
@@ -139,7 +141,10 @@ The square law underrates the pair badly at 0.13 um: its VGS of 0.82 V at
 50 uA and the 0.53 um pair it gives are far from what the search picks. The
 first point is only the search's start. On the grid it becomes the point
 printed by the step (wt=20u lt=1u wlow=2u wpair=2u wload=1.5u lload=0.5u
-wfix=1u lfix=1u); ``lload`` and ``lfix`` start from the schematic.
+wfix=1u lfix=1u); ``lload`` and ``lfix`` start from the schematic. With
+0.45 V the trimmed load's overdrive is 0.405 V, its W comes to 1.92 um, and
+the grid gives wload=2u. The amplifier's parameters, which the equations do
+not set, start from the schematic too.
 
 3. Targets
 ==========

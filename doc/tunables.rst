@@ -208,7 +208,7 @@ so its value belongs to the cell.
      - first seed of a second sample set on which the pick's sampled targets
        run once more for the report. It must differ from ``seed``.
    * - share, vrfp, current
-     - 0.5, 0.41 V, 50 uA (efs_buf_1)
+     - 0.5, 0.45 V, 50 uA (efs_bias)
      - ``[size.first]``
      - inputs of the first point: the fixed load's share of the load current
        at the full swing, the trimmed load's gate at tt (the middle of the
