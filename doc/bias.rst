@@ -61,8 +61,11 @@ The ports are listed below in the order of the subcircuit.
      - Function
    * - IREF
      - input
-     - Reference current, 50 uA sunk from the pin. The pin sits between 0.52
-       and 0.75 V (section 4).
+     - Reference current, 50 uA sunk from the pin. The pin sits between
+       0.459 V (tt, 125 C) and 0.689 V (ss, -40 C) over both signoff corners
+       and the temperatures and supplies of row bias_vrfp, on the schematic
+       and on the extracted netlist (``signoff sim signoff/efsteer.toml
+       bias_dc`` at commit 432b2dd).
    * - VBN
      - output, bias
      - Tail gate voltage for every cell.

@@ -154,9 +154,12 @@ slew thresholds is the table index, centred on the input threshold. The
 configured output levels (highest 0, lowest 1) are bounds for the logic check
 and are not used as thresholds.
 
-The complement pin crosses its 50 % point at the same instant as its true
-pin, so its arcs take the tables of the true pin with the opposite sense. This
-holds only with a 50 % input threshold.
+In the rig the complement pin ramps against its true pin and crosses its
+50 % point at the same instant, so its arcs take the tables of the true pin
+with the opposite sense. This holds only with a 50 % input threshold. Behind a
+real driver the two pins cross apart, because an MCML output rises faster
+than it falls. A timer that takes the arcs of both pins then places late paths
+later and early paths earlier than the cells switch.
 
 3. Table indices
 ================

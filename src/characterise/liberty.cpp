@@ -135,7 +135,7 @@ std::vector<Arc> build_arcs(const LibraryCell& cell) {
             }
             arcs.push_back(arc);
 
-            // the complement crosses its 50% level with its pin, so it takes the same tables in the other sense
+            // in the rig the complement crosses its 50% level with its pin, so it takes the same tables in the other sense
             Arc twin    = arc;
             twin.related = cell.model.spec.pin(pin)->complement;
             twin.sense   = arc.sense == "positive_unate" ? "negative_unate" : arc.sense == "negative_unate" ? "positive_unate" : arc.sense;
